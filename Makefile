@@ -1,0 +1,32 @@
+PYTHON ?= python3
+VENV := build/venv
+CONFIG := signoff/hagro.toml
+CORNER ?= tt
+
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all osc test signoff clean
+
+all: osc
+
+$(VENV)/ready: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir --quiet -r requirements.txt
+	touch $@
+
+# whole circuit at one corner, printing frequency and current
+osc: $(VENV)/ready
+	signoff sim $(CONFIG) osc --corner $(CORNER)
+
+test: $(VENV)/ready
+	$(VENV)/bin/python -m pytest -q tests
+
+# one bench at one corner while designing: make sim BENCH=wakeup CORNER=slow_cold
+sim: $(VENV)/ready
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+signoff: $(VENV)/ready
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,55 @@
+Hagro coarse trim steps, one discharge of cell 1 per coarse code
+* Bias, comparator 1, both half-cells and the trim bank of cell 1. TRIP2 comes from the
+* bench, so that each discharge starts at a known time after the code has settled.
+
+* SUPPLY
+Vdd vdd 0 {vdd}
+Vpd pd 0 0
+
+* V_C FROM A KIT DIVIDER
+XRup vdd vc vdd sky130_fd_pr__res_high_po w=1.41 l=250
+XRlow vc 0 0 sky130_fd_pr__res_high_po w=1.41 l=134
+XCvc vc 0 sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+
+* CORE
+Xbias vdd 0 pd vbp vbn hagro_bias
+Xcmp vdd 0 x1 vc trip1 vbp vbn hagro_comparator
+Xhc vdd 0 pd x1 x2 trip1 trip2 clk hagro_halfcells
+Xtrim vdd 0 x1 t0 t1 t2 t3 t4 t5 t6 hagro_trim
+Cw_x1 x1 0 12f
+Cw_vc vc 0 20f
+Cclk clk 0 50f
+
+* COARSE CODE COUNTER
+* Bit k toggles every 2^k slots of 120 ns, so slot n holds code n from 200 ns on.
+Vt0 t0_src 0 pulse(0 {vdd} 319.5n 1n 1n 119n 240n)
+Rt0 t0_src t0 1k
+Vt1 t1_src 0 pulse(0 {vdd} 439.5n 1n 1n 239n 480n)
+Rt1 t1_src t1 1k
+Vt2 t2_src 0 pulse(0 {vdd} 679.5n 1n 1n 479n 960n)
+Rt2 t2_src t2 1k
+Vt3 t3_src 0 pulse(0 {vdd} 1159.5n 1n 1n 959n 1920n)
+Rt3 t3_src t3 1k
+Vt4 t4_src 0 pulse(0 {vdd} 2119.5n 1n 1n 1919n 3840n)
+Rt4 t4_src t4 1k
+Vt5 t5_src 0 pulse(0 {vdd} 4039.5n 1n 1n 3839n 7680n)
+Rt5 t5_src t5 1k
+Vt6 t6_src 0 pulse(0 {vdd} 7879.5n 1n 1n 7679n 15360n)
+Rt6 t6_src t6 1k
+
+* DISCHARGE STARTS
+* A TRIP2 pulse 20 ns into each slot sets the latch, so cell 1 discharges.
+Vtrip2 trip2_src 0 pulse(0 {vdd} 220n 0.2n 0.2n 3n 120n)
+Rtrip2 trip2_src trip2 1k
+
+.ic v(xhc.q)=0 v(xhc.qb)={vdd} v(x1)={vdd}
+
+.tran 0.5n 15560n
+.control
+save trip1 trip2
+run
+set wr_singlescale
+set wr_vecnames
+wrdata coarse.txt v(trip1) v(trip2)
+.endc
+.end

@@ -1,0 +1,43 @@
+Hagro whole circuit free running at the default codes
+.include spice/hagro.spice
+
+* SUPPLY AND PINS
+Vdd vdd 0 {vdd}
+Vpd pd_src 0 0
+Rpd pd_src pd 1k
+Vhi hi 0 {vdd}
+Vlo lo 0 0
+
+* fine code 128, coarse code 37
+Rc0 lo c0 1k
+Rc1 lo c1 1k
+Rc2 lo c2 1k
+Rc3 lo c3 1k
+Rc4 lo c4 1k
+Rc5 lo c5 1k
+Rc6 lo c6 1k
+Rc7 hi c7 1k
+Rt0 hi t0 1k
+Rt1 lo t1 1k
+Rt2 hi t2 1k
+Rt3 lo t3 1k
+Rt4 lo t4 1k
+Rt5 hi t5 1k
+Rt6 lo t6 1k
+
+Xdut vdd 0 pd c0 c1 c2 c3 c4 c5 c6 c7 t0 t1 t2 t3 t4 t5 t6 clk hagro
+Cclk clk 0 50f
+
+* START
+* Cell 1 discharging, both timing nodes at the supply; VC takes its own DC value.
+.ic v(xdut.xhc.q)={vdd} v(xdut.xhc.qb)=0 v(xdut.x1)={vdd} v(xdut.x2)={vdd}
+
+.tran 0.5n 1u
+.control
+save clk vdd#branch
+run
+set wr_singlescale
+set wr_vecnames
+wrdata osc.txt v(clk) i(vdd)
+.endc
+.end

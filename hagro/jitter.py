@@ -1,0 +1,105 @@
+import math
+import sys
+
+from hagro import sim, trim, waveform
+from hagro.sim import SimulationError
+from hagro.waveform import WaveformError
+
+# Output of the comparator's second stage, where the noise is read
+STAGE2 = "xcmp.out2"
+NOISE_BAND = "dec 20 100k 10g"
+SLOPE_WINDOW_V = 0.01
+
+
+def noise_deck(coarse, vref, vdd):
+    """Comparator 1 at its trip point, its input held there by a current into cell 1's timing
+    node while the cell discharges, REF from the DAC at mid code."""
+    guess = vref / 22e3
+    return f"""Vdd vdd 0 {{vdd}}
+Vpd pd 0 0
+{sim.pin_sources(trim.MID_CODE, coarse)}
+Xbias vdd 0 pd vbp vbn hagro_bias
+Xdac vdd 0 pd {sim.CODES} vc hagro_dac
+Xcmp vdd 0 x1 vc trip1 vbp vbn hagro_comparator
+Ctrip1 trip1 0 5f
+Xhc vdd 0 pd x1 x2 latch1 latch2 clk hagro_halfcells
+Vlatch1 latch1 0 0
+Vlatch2 latch2 0 0
+Xtrim vdd 0 x1 {sim.TRIMS} hagro_trim
+Cw_x1 x1 0 12f
+Cw_vc vc 0 20f
+Cclk clk 0 50f
+Ix vdd x1 dc {guess:.6e} ac 1
+.nodeset v(xhc.q)={vdd:g} v(xhc.qb)=0
+.control
+* coarse, then fine search for the trip point
+dc ix {0.8 * guess:.6e} {1.25 * guess:.6e} {0.45 * guess / 200:.6e}
+meas dc coarse_trip when v(trip1)={vdd / 2:g} cross=1
+let fine_low = coarse_trip - {0.01 * guess:.6e}
+let fine_high = coarse_trip + {0.01 * guess:.6e}
+let fine_step = {0.02 * guess / 200:.6e}
+dc ix $&fine_low $&fine_high $&fine_step
+meas dc fine_trip when v(trip1)={vdd / 2:g} cross=1
+alter ix dc = $&fine_trip
+
+* gain from the timing node to the second stage
+ac lin 1 1k 1k
+let gain = abs(v({STAGE2}))/abs(v(x1))
+print gain
+op
+print v(x1)
+
+* integrated noise at the second stage, then on V_C
+noise v({STAGE2}) ix {NOISE_BAND}
+setplot noise2
+print onoise_total
+noise v(vc) ix {NOISE_BAND}
+setplot noise4
+let vc_noise = onoise_total
+print vc_noise
+.endc"""
+
+
+def slope(runner, coarse, vref, vdd, temp):
+    """Ramp slope of cell 1 where it crosses V_C, in V/s."""
+    stem, _ = runner.run("ramp", sim.core_deck(coarse, vref, 120, "x1 trip2"), vdd, temp)
+    table = runner.table(stem, ["v(x1)"])
+    upper = waveform.crossings(table["time"], table["v(x1)"], vref + SLOPE_WINDOW_V, "fall")
+    lower = waveform.crossings(table["time"], table["v(x1)"], vref - SLOPE_WINDOW_V, "fall")
+    if len(upper) < 1 or len(lower) < 1 or lower[0] <= upper[0]:
+        raise WaveformError(f"{stem}: the ramp does not pass through V_C")
+    return 2 * SLOPE_WINDOW_V / float(lower[0] - upper[0])
+
+
+def main():
+    try:
+        runner = sim.Runner()
+        coarse = trim.coarse_seed(runner)
+        vdd, temp = runner.vdd, runner.temp
+        vref = sim.dac_output(runner, trim.MID_CODE, vdd, temp)
+        ramp = slope(runner, coarse, vref, vdd, temp)
+
+        _, log = runner.run("noise", noise_deck(coarse, vref, vdd), vdd, temp)
+        gain = sim.value(log, "gain")
+        if not gain > 1:
+            raise SimulationError(f"gain from the timing node to the second stage is {gain:g}")
+        trip_noise = sim.value(log, "onoise_total") / gain
+        vc_noise = sim.value(log, "vc_noise")
+    except (SimulationError, WaveformError) as error:
+        print(f"jitter: {error}", file=sys.stderr)
+        return 1
+
+    # V_C moves both trips of a period together, so its share adds once more
+    period = math.sqrt(2 * trip_noise**2 + 2 * vc_noise**2) / ramp
+    print(f"coarse code {coarse}; this is an estimate from .noise and the ramp slope, "
+          f"not a transient noise simulation")
+    sim.figure("coarse_code", coarse)
+    sim.figure("slope_mv_per_ns", ramp * 1e-6)
+    sim.figure("trip_noise_uv", trip_noise * 1e6)
+    sim.figure("vc_noise_uv", vc_noise * 1e6)
+    sim.figure("period_estimate_ps", period * 1e12)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,206 @@
+import os
+import subprocess
+from pathlib import Path
+
+from hagro import waveform
+from hagro.waveform import WaveformError
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+class SimulationError(Exception):
+    """An ngspice run that failed or printed no usable result."""
+
+
+class Runner:
+    """Writes decks around the sign-off header and cell netlist and runs them one at a time."""
+
+    def __init__(self):
+        try:
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+        except KeyError as missing:
+            raise SimulationError(f"{missing.args[0]} is not set; run this through signoff") from None
+        self.top = Path.cwd() / "spice" / "hagro.spice"
+        if not self.top.is_file():
+            raise SimulationError(f"{self.top}: top cell not found")
+        (self.folder / ".spiceinit").write_text(SPICEINIT)
+        self.count = 0
+
+    def run(self, name, body, vdd, temp):
+        """Run one deck; the header's supply and temperature are replaced by vdd and temp.
+
+        STEM in the body becomes the run's own file stem, for the tables it writes.
+        """
+        self.count += 1
+        stem = f"{self.count:02d}_{name}"
+        body = body.replace("STEM", stem)
+        deck = (f"{name}\n{self.header}\n.param vdd={vdd:g}\n.temp {temp:g}\n"
+                f".include {self.netlist}\n.include {self.top}\n{body}\n.end\n")
+        (self.folder / f"{stem}.sp").write_text(deck)
+        result = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=self.folder,
+                                capture_output=True, text=True)
+        log = result.stdout + result.stderr
+        (self.folder / f"{stem}.log").write_text(log)
+        if result.returncode != 0:
+            raise SimulationError(f"{stem}: ngspice exited with {result.returncode}")
+        for line in log.splitlines():
+            lowered = line.lower()
+            if lowered.startswith("error") or "failed" in lowered and "meas" in lowered:
+                raise SimulationError(f"{stem}: {line.strip()}")
+        return stem, log
+
+    def table(self, stem, names):
+        return waveform.read_table(self.folder / f"{stem}.txt", names)
+
+
+def value(log, name):
+    """The number ngspice printed as 'name = number' (meas or print)."""
+    for line in log.splitlines():
+        fields = line.replace("=", " = ").split()
+        if len(fields) >= 3 and fields[0].lower() == name.lower() and fields[1] == "=":
+            try:
+                return float(fields[2])
+            except ValueError:
+                break
+    raise SimulationError(f"no value printed for {name}")
+
+
+def figure(name, number):
+    """Print a figure as the sign-off reads it."""
+    print(f"{name} = {number:.6g}")
+
+
+# PINS
+
+def pin_sources(fine, coarse):
+    """Static CODE and TRIM pins through 1 kohm, from the hi and lo rails."""
+    if not 0 <= fine <= 255 or not 0 <= coarse <= 127:
+        raise ValueError(f"codes out of range: fine {fine}, coarse {coarse}")
+    lines = ["Vhi hi 0 {vdd}", "Vlo lo 0 0"]
+    for bit in range(8):
+        lines.append(f"Rc{bit} {'hi' if fine >> bit & 1 else 'lo'} c{bit} 1k")
+    for bit in range(7):
+        lines.append(f"Rt{bit} {'hi' if coarse >> bit & 1 else 'lo'} t{bit} 1k")
+    return "\n".join(lines)
+
+
+CODES = " ".join(f"c{bit}" for bit in range(8))
+TRIMS = " ".join(f"t{bit}" for bit in range(7))
+
+
+# WHOLE CIRCUIT
+
+WHOLE_STOP_NS = 450
+SKIPPED_PERIODS = 2
+
+
+def whole_frequency(runner, fine, coarse, vdd, temp):
+    """Frequency of the whole circuit in Hz, started as in the osc bench."""
+    body = f"""Vdd vdd 0 {{vdd}}
+Vpd pd 0 0
+{pin_sources(fine, coarse)}
+Xdut vdd 0 pd {CODES} {TRIMS} clk hagro
+Cclk clk 0 50f
+.ic v(xdut.xhc.q)={{vdd}} v(xdut.xhc.qb)=0 v(xdut.x1)={{vdd}} v(xdut.x2)={{vdd}}
+.tran 0.5n {WHOLE_STOP_NS}n
+.control
+save clk
+run
+set wr_singlescale
+set wr_vecnames
+wrdata STEM.txt v(clk)
+.endc"""
+    stem, _ = runner.run("whole", body, vdd, temp)
+    table = runner.table(stem, ["v(clk)"])
+    return waveform.frequency(table["time"], table["v(clk)"], vdd / 2, skip=SKIPPED_PERIODS, minimum=3)
+
+
+# DAC ALONE
+
+def dac_output(runner, fine, vdd, temp):
+    """V_C of the DAC alone at one code, from an operating point."""
+    body = f"""Vdd vdd 0 {{vdd}}
+Vpd pd 0 0
+{pin_sources(fine, 0)}
+Xdac vdd 0 pd {CODES} vc hagro_dac
+.control
+op
+print v(vc)
+.endc"""
+    _, log = runner.run("dac", body, vdd, temp)
+    return value(log, "v(vc)")
+
+
+# CORE RAMP
+
+CORE_START_NS = 20
+
+
+def core_deck(coarse, vref, stop_ns, saved):
+    """Bias, comparator 1, half-cells and trim bank of cell 1, with V_C from a source.
+
+    TRIP2 is a bench pulse at 20 ns that starts one discharge of cell 1.
+    """
+    return f"""Vdd vdd 0 {{vdd}}
+Vpd pd 0 0
+{pin_sources(0, coarse)}
+Vref vref_src 0 {vref:.6f}
+Rref vref_src vc 1k
+Cw_vc vc 0 20f
+Xbias vdd 0 pd vbp vbn hagro_bias
+Xcmp vdd 0 x1 vc trip1 vbp vbn hagro_comparator
+Xhc vdd 0 pd x1 x2 trip1 trip2 clk hagro_halfcells
+Xtrim vdd 0 x1 {TRIMS} hagro_trim
+Cw_x1 x1 0 12f
+Cclk clk 0 50f
+Vtrip2 trip2_src 0 pulse(0 {{vdd}} {CORE_START_NS}n 0.2n 0.2n 3n 1u)
+Rtrip2 trip2_src trip2 1k
+.ic v(xhc.q)=0 v(xhc.qb)={{vdd}} v(x1)={{vdd}}
+.tran 0.2n {stop_ns}n
+.control
+save {saved}
+run
+set wr_singlescale
+set wr_vecnames
+wrdata STEM.txt {" ".join(f"v({node})" for node in saved.split())}
+.endc"""
+
+
+def core_half_period(runner, coarse, vref, vdd, temp):
+    """Time from the TRIP2 pulse to the trip of cell 1, in seconds."""
+    stem, _ = runner.run("core", core_deck(coarse, vref, 120, "trip1 trip2"), vdd, temp)
+    table = runner.table(stem, ["v(trip1)", "v(trip2)"])
+    start = waveform.crossings(table["time"], table["v(trip2)"], vdd / 2, "rise")
+    stop = waveform.crossings(table["time"], table["v(trip1)"], vdd / 2, "rise")
+    if len(start) != 1 or len(stop) < 1 or stop[0] <= start[0]:
+        raise WaveformError(f"{stem}: {len(start)} starts and {len(stop)} trips, one of each expected")
+    return float(stop[0] - start[0])
+
+
+def ramp_search(runner, vref, vdd, temp, target_half):
+    """Smallest coarse code whose core half period reaches target_half, or its lower neighbour
+    where that one is closer. The half period rises with the code."""
+    low, high = 0, 127
+    measured = {}
+    while low < high:
+        middle = (low + high) // 2
+        measured[middle] = core_half_period(runner, middle, vref, vdd, temp)
+        if measured[middle] < target_half:
+            low = middle + 1
+        else:
+            high = middle
+    for code in (low, low - 1):
+        if 0 <= code <= 127 and code not in measured:
+            measured[code] = core_half_period(runner, code, vref, vdd, temp)
+    if low > 0 and abs(measured[low - 1] - target_half) < abs(measured[low] - target_half):
+        return low - 1, measured
+    return low, measured
