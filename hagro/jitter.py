@@ -5,8 +5,9 @@ from hagro import sim, trim, waveform
 from hagro.sim import SimulationError
 from hagro.waveform import WaveformError
 
-# Output of the comparator's second stage, where the noise is read
-STAGE2 = "xcmp.out2"
+# The comparator's decision node, which drives its output buffer. At the DC trip point it sits
+# at the buffer's threshold, so every stage ahead of the buffer is in its linear range there.
+DECISION = "xcmp.detect"
 NOISE_BAND = "dec 20 100k 10g"
 SLOPE_WINDOW_V = 0.01
 
@@ -32,29 +33,31 @@ Cclk clk 0 50f
 Ix vdd x1 dc {guess:.6e} ac 1
 .nodeset v(xhc.q)={vdd:g} v(xhc.qb)=0
 .control
-* coarse, then fine search for the trip point
-dc ix {0.8 * guess:.6e} {1.25 * guess:.6e} {0.45 * guess / 200:.6e}
-meas dc coarse_trip when v(trip1)={vdd / 2:g} cross=1
-let fine_low = coarse_trip - {0.01 * guess:.6e}
-let fine_high = coarse_trip + {0.01 * guess:.6e}
-let fine_step = {0.02 * guess / 200:.6e}
-dc ix $&fine_low $&fine_high $&fine_step
-meas dc fine_trip when v(trip1)={vdd / 2:g} cross=1
-alter ix dc = $&fine_trip
+* trip point, three sweeps of 20 steps each narrowing tenfold
+dc ix {0.8 * guess:.6e} {1.2 * guess:.6e} {0.02 * guess:.6e}
+meas dc trip_a when v(trip1)={vdd / 2:g} cross=1
+let low_b = trip_a - {0.02 * guess:.6e}
+let high_b = trip_a + {0.02 * guess:.6e}
+dc ix $&low_b $&high_b {0.002 * guess:.6e}
+meas dc trip_b when v(trip1)={vdd / 2:g} cross=1
+let low_c = trip_b - {0.002 * guess:.6e}
+let high_c = trip_b + {0.002 * guess:.6e}
+dc ix $&low_c $&high_c {0.0002 * guess:.6e}
+meas dc trip_c when v(trip1)={vdd / 2:g} cross=1
+alter ix dc = $&trip_c
 
-* gain from the timing node to the second stage
+* gain from the timing node to the decision node
 ac lin 1 1k 1k
-let gain = abs(v({STAGE2}))/abs(v(x1))
+let gain = abs(v({DECISION}))/abs(v(x1))
 print gain
 op
 print v(x1)
 
-* integrated noise at the second stage, then on V_C
-noise v({STAGE2}) ix {NOISE_BAND}
-setplot noise2
+* integrated noise at the decision node, then on V_C
+* each noise run leaves its integrated plot current
+noise v({DECISION}) ix {NOISE_BAND}
 print onoise_total
 noise v(vc) ix {NOISE_BAND}
-setplot noise4
 let vc_noise = onoise_total
 print vc_noise
 .endc"""
@@ -82,7 +85,7 @@ def main():
         _, log = runner.run("noise", noise_deck(coarse, vref, vdd), vdd, temp)
         gain = sim.value(log, "gain")
         if not gain > 1:
-            raise SimulationError(f"gain from the timing node to the second stage is {gain:g}")
+            raise SimulationError(f"gain from the timing node to the decision node is {gain:g}")
         trip_noise = sim.value(log, "onoise_total") / gain
         vc_noise = sim.value(log, "vc_noise")
     except (SimulationError, WaveformError) as error:

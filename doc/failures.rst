@@ -1,0 +1,66 @@
+Design failures
+===============
+
+Each note gives what failed in simulation, its cause, and the fix now in the design. All of
+them were met on schematics.
+
+Half-cells and trim bank
+------------------------
+
+- **Floating trim plates.** With the bank's off bits left floating, as first planned, the
+  periods at tt and coarse code 0 ran 2.3%, 0.9% and 0.13% long at the 1st, 3rd and 20th
+  period. The first discharge pulled each floating bottom plate to about -0.5 V, where the
+  off NMOS conducts in reverse, and the plates crept back over about 1.5 us. An hvt PMOS on
+  each bit, on while the bit is off, now ties the bottom plate to X, so an off bit carries
+  no charge.
+- **Power-down leakage.** pfet_01v8 at l = 0.15 leaks about 206 nA/um at ff, 1.98 V and
+  125 C. Every PMOS that is off in power-down, and the reset switch, is now hvt
+  (about 0.9 nA/um).
+- **hvt bins at ff and -40 C.** pfet_01v8_hvt between 3.5 and 6 um wide drove as little as
+  half the current per micron of its neighbours, which made ff slower than tt. Those widths
+  are avoided and the NOR stack uses standard-VT devices of 4 um.
+- **Slow reset.** A 10 um reset PMOS took 4.4 ns to bring X within 1 mV of VDD. At 16 um it
+  takes 2.9 ns at tt.
+
+Comparator and bias
+-------------------
+
+- **Squeezed second pair.** A plain second stage with an NMOS mirror near 0.6 V pushed the
+  subthreshold pair into triode, for a gain of about 3. The second stage is now folded.
+- **Trip from the rail.** The high-gain second-stage output rested at its rail before each
+  crossing and cost 2 to 3 ns. An active clamp now holds it just below its balance level,
+  fed from the second tail so that it adds no supply current. A cascode on the clamp's sense
+  device removed the Miller capacitance that slowed its release.
+- **Fold reference against the clamp.** A resistor fold reference rose with temperature
+  while the clamp level fell, so at fast_hot the fold passed the clamp and the sinks sat in
+  triode. An NMOS diode reference tracks the clamp and cut the delay by about 0.25 ns.
+- **Bias core in strong inversion.** It moved the first stage's output level from 0.31 to
+  0.75 V across corners. The core is back in weak inversion, and the sinks have their own
+  strong-inversion diode.
+- **Output glitch after release.** OUT rose to 1.9 V about 30 ns after power-down release,
+  from the bias overshoot. A hold, released about 0.2 us after the bias is detected, now
+  keeps OUT low.
+- **Start-up overshoot.** The first start-up device drove the bias to 6 times its final
+  current. At w = 0.42, l = 4 the peak is 1.4 to 1.8 times.
+- **lvt length.** pfet_01v8_lvt has no model bin below l = 0.35, so every such device is at
+  least that long.
+
+DAC
+---
+
+- **Tree resistance.** Minimum-width low-VT NMOS gates gave 6.7 kohm per level at slow_cold.
+  At w = 2 they give 0.7 to 0.9 kohm.
+- **Select edges.** Bit drivers with wp = 2.5 wn rose in 0.8 to 1.3 ns at slow_cold. With
+  wp near 4 wn every edge is within 0.46 ns.
+- **Header leakage.** A header PMOS at l = 0.15 leaked about 7 uA in power-down at
+  fast_hot. It is now 0.25 um long.
+- **False steps in the DC sweep.** A warm-started sweep at reltol = 1e-3 left V_C errors
+  larger than one LSB and reported 4 to 7 non-monotonic steps on a monotonic string. The
+  bench runs at reltol = 1e-6.
+
+Whole circuit
+-------------
+
+- **Numerical period error.** At ngspice's default reltol of 1e-3 the whole circuit ran
+  0.8% fast, with 0.6% of scatter from period to period. Every bench now runs at
+  reltol = 1e-4, where the scatter is about 0.01%.
