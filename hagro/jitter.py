@@ -10,12 +10,31 @@ from hagro.waveform import WaveformError
 DECISION = "xcmp.detect"
 NOISE_BAND = "dec 20 100k 10g"
 SLOPE_WINDOW_V = 0.01
+TRIP_WINDOW = 0.1
+TRIP_SWEEPS = 5
+
+
+def trip_sweeps(guess, vdd):
+    """DC sweeps of the injected current, each 20 steps across two steps of the one before,
+    down to about 1 uV on the timing node, ending with the current at OUT's mid-supply crossing."""
+    lines = [f"dc ix {0.8 * guess:.6e} {1.2 * guess:.6e} {0.02 * guess:.6e}",
+             f"meas dc trip0 when v(trip1)={vdd / 2:g} cross=1"]
+    step = 0.02 * guess
+    for number in range(1, TRIP_SWEEPS):
+        span, step = step, step / 10
+        lines += [f"let low{number} = trip{number - 1} - {span:.6e}",
+                  f"let high{number} = trip{number - 1} + {span:.6e}",
+                  f"dc ix $&low{number} $&high{number} {step:.6e}",
+                  f"meas dc trip{number} when v(trip1)={vdd / 2:g} cross=1"]
+    lines.append(f"alter ix dc = $&trip{TRIP_SWEEPS - 1}")
+    return "* trip point\n" + "\n".join(lines) + "\n"
 
 
 def noise_deck(coarse, vref, vdd):
     """Comparator 1 at its trip point, its input held there by a current into cell 1's timing
     node while the cell discharges, REF from the DAC at mid code."""
     guess = vref / 22e3
+    sweeps = trip_sweeps(guess, vdd)
     return f"""Vdd vdd 0 {{vdd}}
 Vpd pd 0 0
 {sim.pin_sources(trim.MID_CODE, coarse)}
@@ -33,25 +52,14 @@ Cclk clk 0 50f
 Ix vdd x1 dc {guess:.6e} ac 1
 .nodeset v(xhc.q)={vdd:g} v(xhc.qb)=0
 .control
-* trip point, three sweeps of 20 steps each narrowing tenfold
-dc ix {0.8 * guess:.6e} {1.2 * guess:.6e} {0.02 * guess:.6e}
-meas dc trip_a when v(trip1)={vdd / 2:g} cross=1
-let low_b = trip_a - {0.02 * guess:.6e}
-let high_b = trip_a + {0.02 * guess:.6e}
-dc ix $&low_b $&high_b {0.002 * guess:.6e}
-meas dc trip_b when v(trip1)={vdd / 2:g} cross=1
-let low_c = trip_b - {0.002 * guess:.6e}
-let high_c = trip_b + {0.002 * guess:.6e}
-dc ix $&low_c $&high_c {0.0002 * guess:.6e}
-meas dc trip_c when v(trip1)={vdd / 2:g} cross=1
-alter ix dc = $&trip_c
-
+{sweeps}
 * gain from the timing node to the decision node
 ac lin 1 1k 1k
 let gain = abs(v({DECISION}))/abs(v(x1))
 print gain
 op
-print v(x1)
+let decision_at_trip = v({DECISION})
+print decision_at_trip
 
 * integrated noise at the decision node, then on V_C
 * each noise run leaves its integrated plot current
@@ -83,6 +91,10 @@ def main():
         ramp = slope(runner, coarse, vref, vdd, temp)
 
         _, log = runner.run("noise", noise_deck(coarse, vref, vdd), vdd, temp)
+        decision = sim.value(log, "decision_at_trip")
+        if not TRIP_WINDOW * vdd < decision < (1 - TRIP_WINDOW) * vdd:
+            raise SimulationError(f"the decision node sits at {decision:.3f} V at the trip, "
+                                  f"outside its linear range")
         gain = sim.value(log, "gain")
         if not gain > 1:
             raise SimulationError(f"gain from the timing node to the decision node is {gain:g}")
