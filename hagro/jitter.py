@@ -15,9 +15,10 @@ TRIP_SWEEPS = 5
 
 
 def trip_sweeps(guess, vdd):
-    """DC sweeps of the injected current, each 20 steps across two steps of the one before,
-    down to about 1 uV on the timing node, ending with the current at OUT's mid-supply crossing."""
-    lines = [f"dc ix {0.8 * guess:.6e} {1.2 * guess:.6e} {0.02 * guess:.6e}",
+    """DC sweeps of the injected current, the first across +-50% of the guess (R moves about
+    +-20% over the corners), each later one 20 steps across two steps of the one before, down to
+    about 1 uV on the timing node, ending with the current at OUT's mid-supply crossing."""
+    lines = [f"dc ix {0.5 * guess:.6e} {1.5 * guess:.6e} {0.02 * guess:.6e}",
              f"meas dc trip0 when v(trip1)={vdd / 2:g} cross=1"]
     step = 0.02 * guess
     for number in range(1, TRIP_SWEEPS):
