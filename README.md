@@ -1,0 +1,104 @@
+# Hagro
+
+Hagro is a 16 MHz digitally controlled RC relaxation oscillator for the SkyWater 130 nm kit
+(sky130A, 1.8 V devices). It clocks a frequency-locked loop on a wearable medical chip, runs
+from 1.62 to 1.98 V and -40 to 125 C, and is a hard macro with a power-down pin.
+
+No current reference sits in the timing path. Each of two half-cells holds a MIM capacitor at
+VDD, then discharges it through a high_po resistor whose VSS end is switched in, and its
+comparator trips when the ramp falls to V_C. V_C is a tap of an 8-bit resistor string across
+the same supply, so the half period
+
+    t_half = t_loop + R C ln(VDD / V_C) = t_loop + R C ln(1 / alpha)
+
+depends on the string's ratio alpha and not on VDD. The string's lower leg is n+ diffusion,
+whose larger temperature coefficient raises alpha with temperature and cancels the rise of R.
+A seven-bit MIM bank trims the frequency once per part, and CODE[7:0] tunes it by about +-6%.
+
+## Block diagram
+
+```
+        CODE[7:0]                              TRIM[6:0]
+            |                                      |
+ VDD --[hagro_dac]--- VC ---+-----------+    [hagro_trim] x2, one on each X
+        string, TG tree,    |           |          |
+        decap on VC         v           v          |
+                     [hagro_comparator] x2  <---- VBP, VBN ---- [hagro_bias]
+                        ^      |     ^      |                  beta multiplier
+                        X1   TRIP1   X2   TRIP2                and start-up
+                        |      v     |      v
+                 [hagro_halfcells: R and C per cell, reset and enable switches,
+                                   NOR latch, phase drivers, power-down] ---> CLK
+ PD ---> bias, DAC, half-cells
+```
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| PD | in | power-down, active high |
+| CODE0..CODE7 | in | fine code, 128 is mid scale |
+| TRIM0..TRIM6 | in | coarse code, set once per part |
+| CLK | out | clock, about 50 fF of logic |
+
+## Results
+
+RESULTS_TABLE
+
+## Tools
+
+The project needs these on the machine:
+
+- `signoff`, the project's sign-off command (`signoff help`). It runs the benches of
+  `signoff/hagro.toml` at every corner and holds each figure to its limit. Its last line is
+  the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
+  that failed is listed in `signoff/pending`.
+- ngspice 45 and the sky130A PDK under `$PDK_ROOT`.
+- Python 3.11 or later. The Makefile installs pytest, numpy and matplotlib from PyPI into
+  `build/venv`.
+
+## Commands
+
+Each of these does its own set-up on a fresh machine:
+
+    make osc     # main job: the whole circuit at tt, printing frequency and supply current
+    make test    # pytest of the measurement code
+
+`make signoff` runs the whole sign-off, which is what `.ci/run` does for every configuration in
+`signoff/`. `make sim BENCH=trim CORNER=slow_cold` runs one bench at one corner while designing.
+
+## Benches
+
+Every bench runs at tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors
+high) and fast_hot (ff, 1.98 V, 125 C, resistors and capacitors low), with the whole circuit
+or the blocks named below as transistors. Frequency benches start from `.ic` on the latch and
+on X1 and X2, let V_C take its DC value, and drop the first two periods.
+
+| bench | circuit and method | figures |
+|---|---|---|
+| osc | whole circuit at fine code 128 and coarse code 37, 1 us | freq_mhz, run_current_ua |
+| pd | whole circuit with PD high, 300 ns transient, average over the last 200 ns | current_ua |
+| wakeup | whole circuit, PD released at 100 ns, 3.5 us; worst period from 2 us on against the mean of the last four | period_error_pct |
+| startup | bias with both comparators after PD release, and through a 10 ms supply ramp with PD low, 1% settling; whole circuit through a 1 us ramp with PD low, failing unless CLK runs | bias_ns |
+| trim | command: coarse code from a core-only ramp search at 1.8 V and 27 C, confirmed on the whole circuit; fine codes 0, 128 and 255 at the corner; 7-point supply and temperature grid at the trimmed codes | fine_low_mhz, fine_high_mhz, fine_down_pct, fine_up_pct, drift_pkpk_pct |
+| coarse | bias, one comparator, the half-cells and one trim bank; one discharge of cell 1 per coarse code, V_C from a kit divider; 10 mismatch samples | step_max_pct |
+| dac | DAC alone, DC sweep of all 256 codes; 5 mismatch samples | nonmonotonic_steps |
+| jitter | command: coarse trim as in trim, then comparator 1 held at its DC trip point with the half-cell's R and C and REF from the DAC; `.noise` at the decision node and the ramp slope, at -40, 27 and 125 C. It is an estimate, not a transient noise run | period_estimate_ps |
+
+CPU_TABLE
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `spice/` | one subcircuit per block, and the top cell `hagro.spice` that the benches include |
+| `benches/` | ngspice decks |
+| `hagro/` | measurement code, and the trim and jitter benches that write their own decks |
+| `signoff/` | the configuration, its locked limits and the pending list |
+| `tests/` | pytest, with its waveform cases in `tests/cases/` and planted faults in `tests/faults/` |
+| `doc/` | the design review table and the notes on design failures |
+
+## Status
+
+This is a first cut, judged on schematics with estimated wire loads. Nothing is drawn yet.
+The Python model, the delta-sigma modulator and its flow, the xschem views and the datasheet
+are not built. They are listed in `signoff/pending`, with every row that misses.
