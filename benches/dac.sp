@@ -36,7 +36,7 @@ xdut vdd 0 pd code0 code1 code2 code3 code4 code5 code6 code7 vc hagro_dac
 * to hold V_C within about 2 uV.
 aidle [0] [idle] idle_bridge
 .model idle_bridge adc_bridge(in_low=0.5 in_high=0.5)
-.option reltol=1e-6 bypass=1
+.option reltol=1e-6
 
 .control
 save v(vc) v(vdd) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7)

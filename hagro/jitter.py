@@ -33,7 +33,8 @@ def trip_sweeps(guess, vdd):
 
 def noise_deck(coarse, vref, vdd):
     """Comparator 1 at its trip point, its input held there by a current into cell 1's timing
-    node while the cell discharges, REF from the DAC at mid code."""
+    node while the cell discharges, REF from the DAC at mid code. The latch's TRIP2 input is
+    held high, which sets it for cell 1 to discharge without relying on where Newton lands."""
     guess = vref / 22e3
     sweeps = trip_sweeps(guess, vdd)
     return f"""Vdd vdd 0 {{vdd}}
@@ -45,13 +46,12 @@ Xcmp vdd 0 x1 vc trip1 vbp vbn hagro_comparator
 Ctrip1 trip1 0 5f
 Xhc vdd 0 pd x1 x2 latch1 latch2 clk hagro_halfcells
 Vlatch1 latch1 0 0
-Vlatch2 latch2 0 0
+Vlatch2 latch2 0 {vdd:g}
 Xtrim vdd 0 x1 {sim.TRIMS} hagro_trim
 Cw_x1 x1 0 12f
 Cw_vc vc 0 20f
 Cclk clk 0 50f
 Ix vdd x1 dc {guess:.6e} ac 1
-.nodeset v(xhc.q)={vdd:g} v(xhc.qb)=0
 .control
 {sweeps}
 * gain from the timing node to the decision node
