@@ -64,3 +64,13 @@ Whole circuit
 - **Numerical period error.** At ngspice's default reltol of 1e-3 the whole circuit ran
   0.8% fast, with 0.6% of scatter from period to period. Every bench now runs at
   reltol = 1e-4, where the scatter is about 0.01%.
+- **Device bypass.** With ngspice's device bypass on in every run, the trim bench's drift
+  grid at ff, 1.62 V and -40 C gave 14.74 MHz, with periods still falling from 70.6 to
+  65.8 ns at 450 ns. Run again without bypass, the same deck gave 15.73 MHz, with
+  periods steady at 63.57 ns. The drift at fast_hot read 8.6%. The jitter bench's DC sweeps
+  at the same corner jumped between two operating points from one step to the next, and its
+  noise run crashed. Bypass is now off in every bench.
+- **Latch left to Newton in a DC bench.** The jitter bench set the half-cells' latch by a
+  ``.nodeset`` with both TRIP inputs low, where the latch is bistable. A DC point that had
+  to restart could land with cell 1 in reset. TRIP2 is now held high, so the latch has one
+  state, with cell 1 discharging.

@@ -27,21 +27,19 @@ def trip_sweeps(guess, vdd):
                   f"let high{number} = trip{number - 1} + {span:.6e}",
                   f"dc ix $&low{number} $&high{number} {step:.6e}",
                   f"meas dc trip{number} when v(trip1)={vdd / 2:g} cross=1"]
-    lines.append(f"alter ix dc = $&trip{TRIP_SWEEPS - 1}")
+    lines += [f"let trip_current = trip{TRIP_SWEEPS - 1}", "print trip_current"]
     return "* trip point\n" + "\n".join(lines) + "\n"
 
 
-def noise_deck(coarse, vref, vdd):
-    """Comparator 1 at its trip point, its input held there by a current into cell 1's timing
-    node while the cell discharges, REF from the DAC at mid code. The latch's TRIP2 input is
-    held high, which sets it for cell 1 to discharge without relying on where Newton lands."""
-    guess = vref / 22e3
-    sweeps = trip_sweeps(guess, vdd)
+def comparator_at_x1(coarse, vdd, ref, current):
+    """Comparator 1 with cell 1 discharging and a current into its timing node. The latch's
+    TRIP2 input is held high, which sets it for cell 1 to discharge without relying on where
+    Newton lands."""
     return f"""Vdd vdd 0 {{vdd}}
 Vpd pd 0 0
 {sim.pin_sources(trim.MID_CODE, coarse)}
 Xbias vdd 0 pd vbp vbn hagro_bias
-Xdac vdd 0 pd {sim.CODES} vc hagro_dac
+{ref}
 Xcmp vdd 0 x1 vc trip1 vbp vbn hagro_comparator
 Ctrip1 trip1 0 5f
 Xhc vdd 0 pd x1 x2 latch1 latch2 clk hagro_halfcells
@@ -51,9 +49,26 @@ Xtrim vdd 0 x1 {sim.TRIMS} hagro_trim
 Cw_x1 x1 0 12f
 Cw_vc vc 0 20f
 Cclk clk 0 50f
-Ix vdd x1 dc {guess:.6e} ac 1
+Ix vdd x1 dc {current:.9e} ac 1"""
+
+
+def trip_deck(coarse, vref, vdd):
+    """The trip point, with V_C from a source at the DAC's own DC output: the comparator's
+    input draws no DC current, so the point is the same as with the DAC, and the sweeps run
+    without the DAC's 600 devices."""
+    guess = vref / 22e3
+    circuit = comparator_at_x1(coarse, vdd, f"Vref vc 0 {vref:.9f}", guess)
+    return f"""{circuit}
 .control
-{sweeps}
+{trip_sweeps(guess, vdd)}.endc"""
+
+
+def noise_deck(coarse, current, vdd):
+    """Comparator 1 held at its trip point by the current found without the DAC, REF from the
+    DAC at mid code."""
+    circuit = comparator_at_x1(coarse, vdd, f"Xdac vdd 0 pd {sim.CODES} vc hagro_dac", current)
+    return f"""{circuit}
+.control
 * gain from the timing node to the decision node
 ac lin 1 1k 1k
 let gain = abs(v({DECISION}))/abs(v(x1))
@@ -91,7 +106,9 @@ def main():
         vref = sim.dac_output(runner, trim.MID_CODE, vdd, temp)
         ramp = slope(runner, coarse, vref, vdd, temp)
 
-        _, log = runner.run("noise", noise_deck(coarse, vref, vdd), vdd, temp)
+        _, log = runner.run("trip", trip_deck(coarse, vref, vdd), vdd, temp)
+        current = sim.value(log, "trip_current")
+        _, log = runner.run("noise", noise_deck(coarse, current, vdd), vdd, temp)
         decision = sim.value(log, "decision_at_trip")
         if not TRIP_WINDOW * vdd < decision < (1 - TRIP_WINDOW) * vdd:
             raise SimulationError(f"the decision node sits at {decision:.3f} V at the trip, "
