@@ -44,9 +44,11 @@ def read_table(path, names):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise WaveformError(f"{path}: non-finite sample")
+    # ngspice prints time to 11 digits, and its steps at a source's breakpoint can be closer
+    # than that, so two rows may show the same time. Time that runs backwards is an error.
     time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise WaveformError(f"{path}: time does not increase")
+    if np.any(np.diff(time) < 0):
+        raise WaveformError(f"{path}: time runs backwards")
 
     table = {"time": time}
     for name in names:

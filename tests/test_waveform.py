@@ -66,10 +66,18 @@ def test_flat_waveform_fails():
     ("no_header.txt", "header"),
     ("empty.txt", "empty"),
     ("absent.txt", "no such waveform file"),
+    ("time_backwards.txt", "time runs backwards"),
 ])
 def test_bad_input_fails_clearly(name, message):
     with pytest.raises(WaveformError, match=message):
         waveform.read_table(CASES / name, ["v(clk)"])
+
+
+def test_repeated_time_stamps_keep_the_period():
+    table = waveform.read_table(CASES / "square_repeated_time.txt", ["v(clk)"])
+    period = waveform.periods(table["time"], table["v(clk)"], VDD / 2, skip=2, minimum=3)
+    assert len(period) == 9
+    assert np.all(np.abs(period / PERIOD - 1) < 1e-3)
 
 
 def test_missing_vector_fails():
