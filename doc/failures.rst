@@ -45,6 +45,13 @@ Comparator and bias
 - **lvt length.** pfet_01v8_lvt has no model bin below l = 0.35, so every such device is at
   least that long.
 
+- **Jitter at the hot end (open, first attempt).** The jitter estimate misses 10 ps rms at
+  tt 125 C (21.5 ps) and at fast_hot 27 and 125 C (12.2 and 41.8 ps). At its trip the
+  decision node DETECT must sit at the output buffer's threshold, which is 1.0 to 1.1 V at
+  ff and hot. There the gain from X to DETECT through the clamped second stage falls to
+  1,900 and 59, against 26,000 at tt 27 C, and the noise at DETECT refers to the input as
+  209 and 707 uV rms. The next attempt takes the decision outside the clamp's loop.
+
 DAC
 ---
 
@@ -74,3 +81,14 @@ Whole circuit
   ``.nodeset`` with both TRIP inputs low, where the latch is bistable. A DC point that had
   to restart could land with cell 1 in reset. TRIP2 is now held high, so the latch has one
   state, with cell 1 discharging.
+- **Trip point left by a sweep.** The jitter bench first ran its noise analysis straight
+  after the DC sweeps that found the trip point. In the last run of that deck, which also
+  had bypass on, the operating point that the sweeps left put DETECT 0.4 mV off a fresh one
+  at tt and 125 C, and the noise there read 20% low. The
+  trip point is now found in a deck of its own, with V_C from a source at the DAC's DC
+  output, and the noise deck solves its operating point fresh at that current. The fresh
+  point was checked against one at reltol = 1e-6, and agreed within 1 uV.
+- **Repeated time stamps.** ngspice prints time to 11 digits, and at a source's breakpoint
+  it took steps closer than that. One coarse sample at slow_cold had two rows at the same
+  printed time, and the reader refused it as time that does not increase. Equal times are
+  now read. Time that runs backwards still fails.

@@ -42,7 +42,38 @@ A seven-bit MIM bank trims the frequency once per part, and CODE[7:0] tunes it b
 
 ## Results
 
-RESULTS_TABLE
+Each figure below is from `signoff sim signoff/hagro.toml BENCH --corner CORNER`, run one bench
+and one corner at a time on 2026-12-20, with the circuits, benches and configuration of this
+commit: the decks that `signoff run` runs in CI. All are simulations of the schematics with
+estimated wire loads. None is from a layout or from the model, which do not exist yet.
+Corners: tt is tt, 1.8 V, 27 C; slow_cold is ss, 1.62 V, -40 C, R and C high; fast_hot is ff,
+1.98 V, 125 C, R and C low. Where a row has samples, the figure is the worst of them.
+
+| row | limit | tt | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|
+| frequency_typical | 15.2 to 16.8 MHz, tt only | 15.824 | | | met |
+| frequency_every_corner | 10 to 24 MHz | 15.824 | 11.639 | 22.168 | met |
+| in_range_low | at most 16 MHz | 15.013 | 14.758 | 15.013 | met |
+| in_range_high | at least 16 MHz | 16.926 | 16.718 | 16.882 | met |
+| coarse_step | at most 2%, 10 samples | 1.435 | 1.318 | 1.492 | met |
+| fine_range_down | at least 5% | 5.869 | 6.126 | 5.724 | met |
+| fine_range_up | at least 5% | 6.125 | 6.341 | 6.012 | met |
+| vc_monotonic | 0 steps, 5 samples | 0 | 0 | 0 | met |
+| drift | at most 4% peak to peak | 2.335 | 2.602 | 2.120 | met |
+| jitter, -40 / 27 / 125 C | at most 10 ps rms | 3.29 / 4.01 / 21.47 | 3.71 / 4.37 / 6.60 | 2.98 / 12.20 / 41.76 | missed at tt 125 C and fast_hot 27 and 125 C, pending |
+| wakeup | at most 0.5% | 0.098 | 0.029 | 0.095 | met |
+| bias_startup | at most 1000 ns | 852 | 309 | 423 | met |
+| running_current | at most 500 uA, tt only | 289.4 | | | met |
+| power_down_current | at most 5 uA | 0.0041 | 0.0022 | 1.09 | met |
+| model_agreement | at most 1% | | | | no bench: the model is not built, pending |
+| model_code_step | at most 600 ppm | | | | no bench: the model is not built, pending |
+
+The jitter stretch row (5 ps) is missed wherever jitter exceeds 5 ps; it gates nothing. The
+logic's rows (modulator bench and reset, flow violations and slacks) have no design yet and
+stand in `signoff/pending`. The coarse codes found by the trim bench are 36 at tt, 6 at
+slow_cold and 90 at fast_hot; at mid fine code they give 15.949, 15.721 and 15.925 MHz. The
+jitter figure is an estimate from `.noise` at the comparator's trip point and the ramp slope,
+not a transient noise run.
 
 ## Tools
 
@@ -82,9 +113,29 @@ on X1 and X2, let V_C take its DC value, and drop the first two periods.
 | trim | command: coarse code from a core-only ramp search at 1.8 V and 27 C, confirmed on the whole circuit; fine codes 0, 128 and 255 at the corner; 7-point supply and temperature grid at the trimmed codes | fine_low_mhz, fine_high_mhz, fine_down_pct, fine_up_pct, drift_pkpk_pct |
 | coarse | bias, one comparator, the half-cells and one trim bank; one discharge of cell 1 per coarse code, V_C from a kit divider; 10 mismatch samples | step_max_pct |
 | dac | DAC alone, DC sweep of all 256 codes; 5 mismatch samples | nonmonotonic_steps |
-| jitter | command: coarse trim as in trim, then comparator 1 held at its DC trip point with the half-cell's R and C and REF from the DAC; `.noise` at the decision node and the ramp slope, at -40, 27 and 125 C. It is an estimate, not a transient noise run | period_estimate_ps |
+| jitter | command: coarse trim as in trim, then comparator 1 held at its DC trip point by a current into X1, with the half-cell's R and C; the trip point is found with V_C from a source at the DAC's own DC output, and the noise runs with REF from the DAC; `.noise` at the decision node and on V_C, and the ramp slope, at -40, 27 and 125 C. It is an estimate, not a transient noise run | period_estimate_ps |
 
-CPU_TABLE
+## CPU time
+
+CPU seconds of each bench at each corner, as `/usr/bin/time` gave them for the `signoff sim`
+runs that made the results above. Up to eight benches ran at once on the 8-core machine, and a
+bench with samples runs them side by side, so wall times were longer than a bench alone takes.
+Every ngspice run is single-threaded.
+
+| bench | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| osc | 295 | 229 | 352 |
+| pd | 14 | 14 | 11 |
+| wakeup | 808 | 643 | 998 |
+| startup | 316 | 250 | 477 |
+| trim | 1206 | 1163 | 1243 |
+| coarse (10 samples) | 675 | 532 | 749 |
+| dac (5 samples) | 248 | 307 | 228 |
+| jitter (three temperatures) | 142 | 152 | 194 |
+
+The sum is about 11,250 CPU seconds, about 23 minutes on 8 cores if every core stays busy.
+`signoff run` hands the runs to the machine's cores one per run. Its wall time in CI is
+recorded in the design review (DR-10).
 
 ## Layout of the repository
 
@@ -100,5 +151,6 @@ CPU_TABLE
 ## Status
 
 This is a first cut, judged on schematics with estimated wire loads. Nothing is drawn yet.
-The Python model, the delta-sigma modulator and its flow, the xschem views and the datasheet
-are not built. They are listed in `signoff/pending`, with every row that misses.
+The jitter row misses at the hot end (see Results). The Python model, the delta-sigma modulator
+and its flow, the xschem views and the datasheet are not built. All of these are listed in
+`signoff/pending`, so `signoff run` ends SIGNOFF OPEN, not PASS: the design is not signed off.
