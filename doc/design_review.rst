@@ -45,7 +45,7 @@ R-2. Status is taken from the runs that made the README's results, on the schema
      - major
      - Seven bits, a unit near 1.2% of C0 = 0.89 pF, R of 22 kohm.
      - trim (in_range_low, in_range_high), coarse (10 mismatch samples)
-     - met: fine code 0 at most 15.01 MHz and 255 at least 16.72 MHz after the trim at every corner; coarse step at most 1.49% over 10 samples
+     - met: fine code 0 at most 15.01 MHz and 255 at least 16.72 MHz after the trim at every corner; coarse step at most 1.44% over 10 samples at tt and 1.28% at the other corners
    * - DR-5
      - The temperature null needs 830 ppm/K between the string's legs. p+ diffusion reaches
        745 and leaves 83 ppm/K of slope.
@@ -95,7 +95,7 @@ R-2. Status is taken from the runs that made the README's results, on the schema
      - wakeup runs 3.5 us, trim seeds its code by a core-only ramp search and confirms it
        within one code, the drift grid has 7 points, tstep is 0.5 ns.
      - CI wall time, README CPU table
-     - the benches take about 11,250 CPU seconds in all (README, CPU time), about 23 minutes on 8 cores
+     - the benches take about 9,650 CPU seconds in all (README, CPU time), about 20 minutes on 8 cores
    * - R-1
      - A start-up bench that ramps the supply over 1 to 2 us lets 50 fF of stray coupling
        inject about 80 nA and start the bias. At a 10 ms ramp the same coupling gives 8 pA

@@ -44,10 +44,14 @@ A seven-bit MIM bank trims the frequency once per part, and CODE[7:0] tunes it b
 
 Each figure below is from `signoff sim signoff/hagro.toml BENCH --corner CORNER`, run one bench
 and one corner at a time on 2026-12-20, with the circuits, benches and configuration of this
-commit: the decks that `signoff run` runs in CI. All are simulations of the schematics with
-estimated wire loads. None is from a layout or from the model, which do not exist yet.
-Corners: tt is tt, 1.8 V, 27 C; slow_cold is ss, 1.62 V, -40 C, R and C high; fast_hot is ff,
-1.98 V, 125 C, R and C low. Where a row has samples, the figure is the worst of them.
+commit: the decks that `signoff run` runs in CI, which gave the same figures in its
+`build/signoff/hagro/spec/values.csv`. All are simulations of the schematics with estimated
+wire loads. None is from a layout or from the model, which do not exist yet. Corners: tt is
+tt, 1.8 V, 27 C; slow_cold is ss, 1.62 V, -40 C, R and C high; fast_hot is ff, 1.98 V, 125 C,
+R and C low. The specification runs coarse_step and vc_monotonic over mismatch samples at tt,
+and the figure there is the worst sample; the project's rows coarse_step_corners and
+vc_monotonic_corners hold the same benches to the same limits at the nominal process of the
+other two corners.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
@@ -55,10 +59,10 @@ Corners: tt is tt, 1.8 V, 27 C; slow_cold is ss, 1.62 V, -40 C, R and C high; fa
 | frequency_every_corner | 10 to 24 MHz | 15.824 | 11.639 | 22.168 | met |
 | in_range_low | at most 16 MHz | 15.013 | 14.758 | 15.013 | met |
 | in_range_high | at least 16 MHz | 16.926 | 16.718 | 16.882 | met |
-| coarse_step | at most 2%, 10 samples | 1.435 | 1.318 | 1.492 | met |
+| coarse_step (tt), coarse_step_corners | at most 2%; 10 samples at tt | 1.435 | 1.279 | 1.224 | met |
 | fine_range_down | at least 5% | 5.869 | 6.126 | 5.724 | met |
 | fine_range_up | at least 5% | 6.125 | 6.341 | 6.012 | met |
-| vc_monotonic | 0 steps, 5 samples | 0 | 0 | 0 | met |
+| vc_monotonic (tt), vc_monotonic_corners | 0 steps; 5 samples at tt | 0 | 0 | 0 | met |
 | drift | at most 4% peak to peak | 2.335 | 2.602 | 2.120 | met |
 | jitter, -40 / 27 / 125 C | at most 10 ps rms | 3.29 / 4.01 / 21.47 | 3.71 / 4.37 / 6.60 | 2.98 / 12.20 / 41.76 | missed at tt 125 C and fast_hot 27 and 125 C, pending |
 | wakeup | at most 0.5% | 0.098 | 0.029 | 0.095 | met |
@@ -111,8 +115,8 @@ on X1 and X2, let V_C take its DC value, and drop the first two periods.
 | wakeup | whole circuit, PD released at 100 ns, 3.5 us; worst period from 2 us on against the mean of the last four | period_error_pct |
 | startup | bias with both comparators after PD release, and through a 10 ms supply ramp with PD low, 1% settling; whole circuit through a 1 us ramp with PD low, failing unless CLK runs | bias_ns |
 | trim | command: coarse code from a core-only ramp search at 1.8 V and 27 C, confirmed on the whole circuit; fine codes 0, 128 and 255 at the corner; 7-point supply and temperature grid at the trimmed codes | fine_low_mhz, fine_high_mhz, fine_down_pct, fine_up_pct, drift_pkpk_pct |
-| coarse | bias, one comparator, the half-cells and one trim bank; one discharge of cell 1 per coarse code, V_C from a kit divider; 10 mismatch samples | step_max_pct |
-| dac | DAC alone, DC sweep of all 256 codes; 5 mismatch samples | nonmonotonic_steps |
+| coarse | bias, one comparator, the half-cells and one trim bank; one discharge of cell 1 per coarse code, V_C from a kit divider; 10 mismatch samples at tt, the nominal process at the other corners | step_max_pct |
+| dac | DAC alone, DC sweep of all 256 codes; 5 mismatch samples at tt, the nominal process at the other corners | nonmonotonic_steps |
 | jitter | command: coarse trim as in trim, then comparator 1 held at its DC trip point by a current into X1, with the half-cell's R and C; the trip point is found with V_C from a source at the DAC's own DC output, and the noise runs with REF from the DAC; `.noise` at the decision node and on V_C, and the ramp slope, at -40, 27 and 125 C. It is an estimate, not a transient noise run | period_estimate_ps |
 
 ## CPU time
@@ -129,11 +133,11 @@ Every ngspice run is single-threaded.
 | wakeup | 808 | 643 | 998 |
 | startup | 316 | 250 | 477 |
 | trim | 1206 | 1163 | 1243 |
-| coarse (10 samples) | 675 | 532 | 749 |
-| dac (5 samples) | 248 | 307 | 228 |
+| coarse (10 samples at tt) | 675 | 67 | 67 |
+| dac (5 samples at tt) | 248 | 54 | 39 |
 | jitter (three temperatures) | 142 | 152 | 194 |
 
-The sum is about 11,250 CPU seconds, about 23 minutes on 8 cores if every core stays busy.
+The sum is about 9,650 CPU seconds, about 20 minutes on 8 cores if every core stays busy.
 `signoff run` hands the runs to the machine's cores one per run. Its wall time in CI is
 recorded in the design review (DR-10).
 
