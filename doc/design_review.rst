@@ -61,7 +61,7 @@ R-2. Status is taken from the runs that made the README's results, on the schema
      - t_loop at most 1.5 ns at tt and 2.0 ns at slow_cold, switches two or three gates from
        the comparator, swing at most 0.35 ns.
      - trim (drift)
-     - drift met (above). The loop delay is not a row and has no bench of its own; measured alone while the comparator was designed, it swung 0.42 to 0.51 ns over the corners, above the 0.35 ns aimed at
+     - drift met (above). The loop delay is not a row and has no bench of its own; in a schematic bench of the comparator alone, run while it was designed and not kept in the project, it swung 0.42 to 0.51 ns over the corners, above the 0.35 ns aimed at
    * - DR-7
      - Diode loads put the first comparator stage's output near 0.87 V at slow_cold, which
        left the second pair's tail 0.09 to 0.13 V.
