@@ -1,16 +1,19 @@
-import math
 import sys
 
-from hagro import sim, trim, waveform
+from hagro import noise, sim, trim, waveform
 from hagro.sim import SimulationError
 from hagro.waveform import WaveformError
 
-# The comparator's decision node, which drives its output buffer. At the DC trip point it sits
-# at the buffer's threshold, so every stage ahead of the buffer is in its linear range there.
-DECISION = "xcmp.detect"
-NOISE_BAND = "dec 20 100k 10g"
+# Bandwidth factors from the seeded transient-noise run of the core (design review, jitter
+# calibration). They are never below 1.
+FIRST_FACTOR = 1.0
+SECOND_FACTOR = 1.0
+
+FIRST_OUTPUT = ("xcmp.out1a", "xcmp.out1b")
+SECOND_OUTPUT = ("xcmp.out2a", "xcmp.out2b")
+NOISE_BAND = "dec 40 100k 10g"
 SLOPE_WINDOW_V = 0.01
-TRIP_WINDOW = 0.1
+LINEAR_WINDOW_V = 0.05
 TRIP_SWEEPS = 5
 
 
@@ -34,13 +37,14 @@ def trip_sweeps(guess, vdd):
 def comparator_at_x1(coarse, vdd, ref, current):
     """Comparator 1 with cell 1 discharging and a current into its timing node. The latch's
     TRIP2 input is held high, which sets it for cell 1 to discharge without relying on where
-    Newton lands."""
+    Newton lands. Vseries, in series with the comparator's input, is the noise input."""
     return f"""Vdd vdd 0 {{vdd}}
 Vpd pd 0 0
 {sim.pin_sources(trim.MID_CODE, coarse)}
 Xbias vdd 0 pd vbp vbn hagro_bias
 {ref}
-Xcmp vdd 0 x1 vc trip1 vbp vbn hagro_comparator
+Vseries x1 xin 0 ac 1
+Xcmp vdd 0 xin vc trip1 vbp vbn hagro_comparator
 Ctrip1 trip1 0 5f
 Xhc vdd 0 pd x1 x2 latch1 latch2 clk hagro_halfcells
 Vlatch1 latch1 0 0
@@ -49,7 +53,7 @@ Xtrim vdd 0 x1 {sim.TRIMS} hagro_trim
 Cw_x1 x1 0 12f
 Cw_vc vc 0 20f
 Cclk clk 0 50f
-Ix vdd x1 dc {current:.9e} ac 1"""
+Ix vdd x1 dc {current:.9e}"""
 
 
 def trip_deck(coarse, vref, vdd):
@@ -63,27 +67,42 @@ def trip_deck(coarse, vref, vdd):
 {trip_sweeps(guess, vdd)}.endc"""
 
 
-def noise_deck(coarse, current, vdd):
+def differential(nodes):
+    return f"v({nodes[0]},{nodes[1]})"
+
+
+DAC_REF = f"Xdac vdd 0 pd {sim.CODES} vc hagro_dac"
+
+
+def noise_deck(coarse, current, vdd, ref=DAC_REF):
     """Comparator 1 held at its trip point by the current found without the DAC, REF from the
-    DAC at mid code."""
-    circuit = comparator_at_x1(coarse, vdd, f"Xdac vdd 0 pd {sim.CODES} vc hagro_dac", current)
+    DAC at mid code. The gains and input-referred densities to both stages' outputs are
+    written as tables."""
+    circuit = comparator_at_x1(coarse, vdd, ref, current)
+    first, second = FIRST_OUTPUT, SECOND_OUTPUT
     return f"""{circuit}
 .control
-* gain from the timing node to the decision node
-ac lin 1 1k 1k
-let gain = abs(v({DECISION}))/abs(v(x1))
-print gain
 op
-let decision_at_trip = v({DECISION})
-print decision_at_trip
+let second_offset = v({second[0]}) - v({second[1]})
+print second_offset
+set wr_singlescale
+set wr_vecnames
 
-* integrated noise at the decision node, then on V_C
-* each noise run leaves its integrated plot current
-noise v({DECISION}) ix {NOISE_BAND}
-print onoise_total
-noise v(vc) ix {NOISE_BAND}
-let vc_noise = onoise_total
-print vc_noise
+* gains from the series source
+ac {NOISE_BAND}
+let first_gain = abs(v({first[0]}) - v({first[1]}))
+let second_gain = abs(v({second[0]}) - v({second[1]}))
+wrdata STEM_gain.txt first_gain second_gain
+
+* densities referred to the series source
+noise {differential(first)} vseries {NOISE_BAND}
+setplot noise1
+let first_density = inoise_spectrum^2
+wrdata STEM_first.txt first_density
+noise {differential(second)} vseries {NOISE_BAND}
+setplot noise3
+let total_density = inoise_spectrum^2
+wrdata STEM_total.txt total_density
 .endc"""
 
 
@@ -98,6 +117,24 @@ def slope(runner, coarse, vref, vdd, temp):
     return 2 * SLOPE_WINDOW_V / float(lower[0] - upper[0])
 
 
+def spectra(runner, stem):
+    """Frequency, both gains and both densities from the tables of one noise run."""
+    folder = runner.folder
+    gain = waveform.read_table(folder / f"{stem}_gain.txt", ["first_gain", "second_gain"], "frequency")
+    first = waveform.read_table(folder / f"{stem}_first.txt", ["first_density"], "frequency")
+    total = waveform.read_table(folder / f"{stem}_total.txt", ["total_density"], "frequency")
+    freq = gain["frequency"]
+    for table in (first, total):
+        if table["frequency"].shape != freq.shape or (table["frequency"] != freq).any():
+            raise WaveformError(f"{stem}: the ac and noise tables have different frequencies")
+    return freq, gain["first_gain"], gain["second_gain"], first["first_density"], total["total_density"]
+
+
+def shares(runner, stem):
+    """Both stages' noise from the tables of one noise run."""
+    return noise.stage_shares(*spectra(runner, stem), FIRST_FACTOR, SECOND_FACTOR)
+
+
 def main():
     try:
         runner = sim.Runner()
@@ -108,28 +145,23 @@ def main():
 
         _, log = runner.run("trip", trip_deck(coarse, vref, vdd), vdd, temp)
         current = sim.value(log, "trip_current")
-        _, log = runner.run("noise", noise_deck(coarse, current, vdd), vdd, temp)
-        decision = sim.value(log, "decision_at_trip")
-        if not TRIP_WINDOW * vdd < decision < (1 - TRIP_WINDOW) * vdd:
-            raise SimulationError(f"the decision node sits at {decision:.3f} V at the trip, "
-                                  f"outside its linear range")
-        gain = sim.value(log, "gain")
-        if not gain > 1:
-            raise SimulationError(f"gain from the timing node to the decision node is {gain:g}")
-        trip_noise = sim.value(log, "onoise_total") / gain
-        vc_noise = sim.value(log, "vc_noise")
+        stem, log = runner.run("noise", noise_deck(coarse, current, vdd), vdd, temp)
+        offset = sim.value(log, "second_offset")
+        if abs(offset) > LINEAR_WINDOW_V:
+            raise SimulationError(f"the second stage sits {offset * 1e3:.1f} mV off balance with "
+                                  f"the DAC, outside its linear range")
+        stages = shares(runner, stem)
+        period = noise.period_jitter(stages["first_uv"], stages["second_uv"], ramp)
     except (SimulationError, WaveformError) as error:
         print(f"jitter: {error}", file=sys.stderr)
         return 1
 
-    # V_C moves both trips of a period together, so its share adds once more
-    period = math.sqrt(2 * trip_noise**2 + 2 * vc_noise**2) / ramp
-    print(f"coarse code {coarse}; this is an estimate from .noise and the ramp slope, "
+    print(f"coarse code {coarse}; an estimate from .noise and the ramp slope, "
           f"not a transient noise simulation")
     sim.figure("coarse_code", coarse)
     sim.figure("slope_mv_per_ns", ramp * 1e-6)
-    sim.figure("trip_noise_uv", trip_noise * 1e6)
-    sim.figure("vc_noise_uv", vc_noise * 1e6)
+    for name, number in stages.items():
+        sim.figure(name, number)
     sim.figure("period_estimate_ps", period * 1e12)
     return 0
 

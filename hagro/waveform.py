@@ -9,11 +9,11 @@ class WaveformError(Exception):
 
 # TABLE READING
 
-def read_table(path, names):
+def read_table(path, names, scale="time"):
     """Read a wrdata table written with wr_singlescale and wr_vecnames.
 
     Lines starting with # are skipped. Returns a dict of arrays keyed by the requested names
-    plus "time".
+    plus the scale ("time", or "frequency" for an ac or noise table).
     """
     path = Path(path)
     if not path.is_file():
@@ -23,8 +23,8 @@ def read_table(path, names):
         raise WaveformError(f"{path}: empty waveform file")
 
     header = lines[0].split()
-    if not header or header[0] != "time":
-        raise WaveformError(f"{path}: first line is not a vector-name header starting with 'time'")
+    if not header or header[0] != scale:
+        raise WaveformError(f"{path}: first line is not a vector-name header starting with '{scale}'")
     missing = [name for name in names if name not in header]
     if missing:
         raise WaveformError(f"{path}: vectors {', '.join(missing)} not in header {' '.join(header)}")
@@ -48,9 +48,9 @@ def read_table(path, names):
     # than that, so two rows may show the same time. Time that runs backwards is an error.
     time = data[:, 0]
     if np.any(np.diff(time) < 0):
-        raise WaveformError(f"{path}: time runs backwards")
+        raise WaveformError(f"{path}: {scale} runs backwards")
 
-    table = {"time": time}
+    table = {scale: time}
     for name in names:
         table[name] = data[:, header.index(name)]
     return table
