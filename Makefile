@@ -5,7 +5,7 @@ CORNER ?= tt
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all osc test signoff clean
+.PHONY: all osc test sim signoff jitter-transient loop-delay clean
 
 all: osc
 
@@ -27,6 +27,15 @@ sim: $(VENV)/ready
 
 signoff: $(VENV)/ready
 	signoff run $(CONFIG)
+
+# seeded transient-noise runs of the core that calibrate the jitter estimate, outside CI
+jitter-transient: $(VENV)/ready
+	python3 -m hagro.noise_transient tt:27 slow_cold:125
+
+# loop delay split into pole, second stage and gates over the trim grid, outside CI
+VIEW ?= schematic
+loop-delay: $(VENV)/ready
+	python3 -m hagro.loop_delay $(VIEW)
 
 clean:
 	rm -rf build

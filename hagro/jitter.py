@@ -12,6 +12,7 @@ SECOND_FACTOR = 1.0
 FIRST_OUTPUT = ("xcmp.out1a", "xcmp.out1b")
 SECOND_OUTPUT = ("xcmp.out2a", "xcmp.out2b")
 NOISE_BAND = "dec 40 100k 10g"
+TIMING_OHMS = 17.5e3  # the half-cell resistor at 27 C, the centre of the first trip sweep
 SLOPE_WINDOW_V = 0.01
 LINEAR_WINDOW_V = 0.05
 TRIP_SWEEPS = 5
@@ -60,7 +61,7 @@ def trip_deck(coarse, vref, vdd):
     """The trip point, with V_C from a source at the DAC's own DC output: the comparator's
     input draws no DC current, so the point is the same as with the DAC, and the sweeps run
     without the DAC's 600 devices."""
-    guess = vref / 22e3
+    guess = vref / TIMING_OHMS
     circuit = comparator_at_x1(coarse, vdd, f"Vref vc 0 {vref:.9f}", guess)
     return f"""{circuit}
 .control
@@ -151,7 +152,7 @@ def main():
             raise SimulationError(f"the second stage sits {offset * 1e3:.1f} mV off balance with "
                                   f"the DAC, outside its linear range")
         stages = shares(runner, stem)
-        period = noise.period_jitter(stages["first_uv"], stages["second_uv"], ramp)
+        period = noise.period_jitter(stages["input_uv"], stages["second_stage_uv"], ramp)
     except (SimulationError, WaveformError) as error:
         print(f"jitter: {error}", file=sys.stderr)
         return 1

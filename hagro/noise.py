@@ -56,13 +56,15 @@ def integrate(freq, density, low, high):
 
 def stage_shares(freq, first_gain, second_gain, first_density, total_density,
                  first_factor, second_factor):
-    """Noise of each comparator stage referred to the timing node, in V rms.
+    """Noise of each comparator stage referred to the timing node, in uV rms.
 
     first_gain and second_gain run from the series source at the comparator input to the
     first and second stages' differential outputs. first_density is the input-referred power
     density seen at the first stage's output, and total_density the one seen at the second
     stage's output. The difference is the second stage's own noise, which is taken back to its
-    input and divided by the first stage's gain at low frequency.
+    input and divided by the first stage's gain at low frequency. input_uv holds everything up
+    to the first stage (timing node, V_C and the first stage), first_stage_uv the first stage's
+    white density over its bandwidth alone.
     """
     freq, first_gain, second_gain, first_density, total_density = _checked(
         freq, np.abs(first_gain), np.abs(second_gain), first_density, total_density)
@@ -80,15 +82,20 @@ def stage_shares(freq, first_gain, second_gain, first_density, total_density,
 
     first = integrate(freq, first_density, LOWEST_HZ, first_factor * first_corner)
     second = integrate(freq, second_density, LOWEST_HZ, second_factor * second_corner)
-    return {"first_uv": math.sqrt(first) * 1e6, "second_uv": math.sqrt(second) * 1e6,
+
+    # the first stage's own share: its white density, read where the timing node has rolled off
+    white = float(np.interp(first_corner, freq, first_density))
+    return {"input_uv": math.sqrt(first) * 1e6,
+            "first_stage_uv": math.sqrt(white * first_factor * first_corner) * 1e6,
+            "second_stage_uv": math.sqrt(second) * 1e6,
             "first_bandwidth_mhz": first_corner * 1e-6,
             "second_bandwidth_mhz": second_corner * 1e-6,
             "first_gain": float(first_gain[0]), "second_gain": float(second_gain[0] / first_gain[0])}
 
 
-def period_jitter(first_uv, second_uv, slope):
+def period_jitter(input_uv, second_uv, slope):
     """Period jitter in s rms from the two trips of a period and the ramp slope in V/s."""
     if slope <= 0:
         raise WaveformError(f"ramp slope {slope:g} V/s is not positive")
-    trip = math.hypot(first_uv, second_uv) * 1e-6
+    trip = math.hypot(input_uv, second_uv) * 1e-6
     return math.sqrt(2.0) * trip / slope

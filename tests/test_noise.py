@@ -74,25 +74,26 @@ def test_shares_of_white_stages():
     stages = noise.stage_shares(FREQ, *synthetic(5e-17, 1.2e-16), 1.0, 1.0)
     assert stages["first_bandwidth_mhz"] == pytest.approx(90, rel=0.01)
     assert stages["second_bandwidth_mhz"] == pytest.approx(450, rel=0.01)
-    assert stages["first_uv"] == pytest.approx(math.sqrt(5e-17 * (FIRST_POLE - 1e5)) * 1e6, rel=0.01)
-    assert stages["second_uv"] == pytest.approx(math.sqrt(1.2e-16 / 16 * (SECOND_POLE - 1e5)) * 1e6, rel=0.01)
+    assert stages["input_uv"] == pytest.approx(math.sqrt(5e-17 * (FIRST_POLE - 1e5)) * 1e6, rel=0.01)
+    assert stages["second_stage_uv"] == pytest.approx(math.sqrt(1.2e-16 / 16 * (SECOND_POLE - 1e5)) * 1e6, rel=0.01)
+    assert stages["first_stage_uv"] == pytest.approx(math.sqrt(5e-17 * FIRST_POLE) * 1e6, rel=0.01)
 
 
 def test_second_share_falls_with_the_first_gain():
     low = noise.stage_shares(FREQ, *synthetic(5e-17, 1.2e-16, first_gain=4.0), 1.0, 1.0)
     high = noise.stage_shares(FREQ, *synthetic(5e-17, 1.2e-16, first_gain=8.0), 1.0, 1.0)
-    assert high["second_uv"] == pytest.approx(low["second_uv"] / 2, rel=0.01)
-    assert high["first_uv"] == pytest.approx(low["first_uv"], rel=1e-6)
+    assert high["second_stage_uv"] == pytest.approx(low["second_stage_uv"] / 2, rel=0.01)
+    assert high["input_uv"] == pytest.approx(low["input_uv"], rel=1e-6)
 
 
 def test_factors_widen_each_stage_alone():
     plain = noise.stage_shares(FREQ, *synthetic(5e-17, 1.2e-16), 1.0, 1.0)
     first = noise.stage_shares(FREQ, *synthetic(5e-17, 1.2e-16), 2.0, 1.0)
     second = noise.stage_shares(FREQ, *synthetic(5e-17, 1.2e-16), 1.0, 2.0)
-    assert first["first_uv"] == pytest.approx(plain["first_uv"] * math.sqrt(2), rel=0.01)
-    assert first["second_uv"] == pytest.approx(plain["second_uv"], rel=1e-9)
-    assert second["second_uv"] == pytest.approx(plain["second_uv"] * math.sqrt(2), rel=0.01)
-    assert second["first_uv"] == pytest.approx(plain["first_uv"], rel=1e-9)
+    assert first["input_uv"] == pytest.approx(plain["input_uv"] * math.sqrt(2), rel=0.01)
+    assert first["second_stage_uv"] == pytest.approx(plain["second_stage_uv"], rel=1e-9)
+    assert second["second_stage_uv"] == pytest.approx(plain["second_stage_uv"] * math.sqrt(2), rel=0.01)
+    assert second["input_uv"] == pytest.approx(plain["input_uv"], rel=1e-9)
 
 
 def test_factor_below_one_is_refused():
