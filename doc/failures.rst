@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each note gives what failed in simulation, its cause, and the fix now in the design. All of
-them were met on schematics.
+Each note gives what failed in simulation, its cause, and the fix now in the design. Those
+under Half-cell layout were met on the drawn half-cells, all others on schematics.
 
 Half-cells and trim bank
 ------------------------
@@ -21,6 +21,33 @@ Half-cells and trim bank
   are avoided and the NOR stack uses standard-VT devices of 4 um.
 - **Slow reset.** A 10 um reset PMOS took 4.4 ns to bring X within 1 mV of VDD. At 16 um it
   takes 2.9 ns at tt.
+
+Half-cell layout
+----------------
+
+- **Fixed-width resistor model.** Magic extracts the timing segments as
+  sky130_fd_pr__res_high_po_1p41, so the schematic now names that model too. It does not
+  simulate the same as the generic res_high_po at w = 1.41. At l = 46.5 um and 1 V across one
+  segment it read 10.95 kohm at tt and 27 C against 10.74 kohm. Over -40 to 125 C it read
+  1.8 to 2.0% higher at tt, 3.9 to 4.1% higher with the resistors high and 0.7 to 0.9% lower
+  with them low.
+- **Slow corner beyond the coarse trim.** With that model and the extracted wiring, the
+  half-cell bench at ss, resistors and capacitors high, 1.8 V and 27 C gave 28.36 ns from the
+  phase edge to 0.35 VDD with the bank at code 0. The trim then has to go below code 4 to
+  reach 16 MHz, since at most 26.4 ns leaves room for code 4 with the planned loop of up to
+  3.55 ns. At the three corners the extraction added 6.1 to 7.7% to the schematic's time. Each
+  segment is now 42.5 um long (20.1 kohm a cell at tt), which gives 25.97 ns there, 20.75 ns
+  at tt and 16.02 ns at ff.
+- **Well notches.** Each generated PMOS brings its own n-well, and wells of unequal height
+  left notches narrower than 1.27 um between neighbours (nwell.2a). One well now covers the
+  whole PMOS row.
+- **Shared guard rings.** Devices abutted at their generated pitch share a ring side, and
+  where their heights differ the two rows of tap contacts come closer than 0.17 um (licon.2). The
+  columns are now 2.1 um apart, each device in its own ring.
+- **Metal 3 beside the MIM plates.** The metal 3 that carries each lower plate under the
+  other cell's bus came within 0.59 um of the bottom plates and 0.79 um of the cap layer,
+  against 1.2 and 1.34 um (capm.2b, capm.11). The top plates of the two columns are now 8 um
+  apart.
 
 Comparator and bias
 -------------------

@@ -1,34 +1,26 @@
 .subckt hagro_halfcells VDD VSS PD X1 X2 TRIP1 TRIP2 CLK
 
 * TIMING CELL 1
-XR1A X1 m1 VSS sky130_fd_pr__res_high_po w=1.41 l=46.5 $ half of 22.0 kohm at 27 C, width set by the DAC's TC null
-XR1B m1 bot1 VSS sky130_fd_pr__res_high_po w=1.41 l=46.5 $ second half
+XR1A X1 m1 VSS sky130_fd_pr__res_high_po_1p41 l=42.5 $ half of 20.1 kohm at 27 C, width set by the DAC's TC null
+XR1B m1 bot1 VSS sky130_fd_pr__res_high_po_1p41 l=42.5 $ second half
 XC1A X1 VSS sky130_fd_pr__cap_mim_m3_1 w=14.07 l=14.07 $ half of 809 fF fixed, C0 0.89 pF with parasitics
 XC1B X1 VSS sky130_fd_pr__cap_mim_m3_1 w=14.07 l=14.07 $ second half
 XMR1 X1 ph1 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ within 1 mV of VDD 2.9 ns after a trip at tt, hvt for leakage into X
 XME1 bot1 ph1 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ Ron 62 ohm at ss 1.62 V -40 C, 97 ohm at ss 1.62 V 125 C
-CX1 X1 VSS 5f $ wire
-CM1 m1 VSS 2f $ wire
-CB1 bot1 VSS 3f $ wire
 
 * TIMING CELL 2
-XR2A X2 m2 VSS sky130_fd_pr__res_high_po w=1.41 l=46.5 $ as cell 1
-XR2B m2 bot2 VSS sky130_fd_pr__res_high_po w=1.41 l=46.5 $ as cell 1
+XR2A X2 m2 VSS sky130_fd_pr__res_high_po_1p41 l=42.5 $ as cell 1
+XR2B m2 bot2 VSS sky130_fd_pr__res_high_po_1p41 l=42.5 $ as cell 1
 XC2A X2 VSS sky130_fd_pr__cap_mim_m3_1 w=14.07 l=14.07 $ as cell 1
 XC2B X2 VSS sky130_fd_pr__cap_mim_m3_1 w=14.07 l=14.07 $ as cell 1
 XMR2 X2 ph2 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as cell 1
 XME2 bot2 ph2 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as cell 1
-CX2 X2 VSS 5f $ wire
-CM2 m2 VSS 2f $ wire
-CB2 bot2 VSS 3f $ wire
 
 * SR LATCH
 * The spare input of the q gate is tied low so that both gates see the same
 * stack and load, which keeps the two half periods equal.
 XNQ TRIP1 qb VSS q VDD VSS hagro_halfcells_nor3
 XNQB TRIP2 q PD qb VDD VSS hagro_halfcells_nor3
-CQ q VSS 3f $ wire
-CQB qb VSS 3f $ wire
 
 * PHASE DRIVERS
 XPDI PD pdb VDD VSS hagro_halfcells_inv wn=0.42 wp=0.84 $ static
@@ -36,21 +28,14 @@ XNA1 q pdb ph1b VDD VSS hagro_halfcells_nand2
 XDR1 ph1b ph1 VDD VSS hagro_halfcells_inv wn=4 wp=12 $ TRIP to phase 0.34 ns at tt into both switch gates
 XNA2 qb pdb ph2b VDD VSS hagro_halfcells_nand2
 XDR2 ph2b ph2 VDD VSS hagro_halfcells_inv wn=4 wp=12 $ as ph1
-CPDB pdb VSS 3f $ wire
-CP1B ph1b VSS 2f $ wire
-CP2B ph2b VSS 2f $ wire
-CP1 ph1 VSS 10f $ wire to both switches
-CP2 ph2 VSS 10f $ wire to both switches
 
 * CLK BUFFER
 XCK1 q clkb VDD VSS hagro_halfcells_inv wn=0.42 wp=1 $ light load on q
 XCK2 clkb CLK VDD VSS hagro_halfcells_inv wn=1.5 wp=3 $ 50 fF of logic
-CCKB clkb VSS 2f $ wire
 
 * DUMMY CLK BUFFER ON QB
 XDM1 qb dummyb VDD VSS hagro_halfcells_inv wn=0.42 wp=1 $ as the CLK buffer
 XDM2 dummyb dummy VDD VSS hagro_halfcells_inv wn=1.5 wp=3 $ as the CLK buffer
-CDMB dummyb VSS 2f $ wire
 
 .ends hagro_halfcells
 

@@ -43,10 +43,12 @@ A seven-bit MIM bank trims the frequency once per part, and CODE[7:0] tunes it b
 ## Results
 
 Each figure below is from `signoff sim signoff/hagro.toml BENCH --corner CORNER`, run one bench
-and one corner at a time on 2026-12-20, with the circuits, benches and configuration of this
-commit: the decks that `signoff run` runs in CI, which gave the same figures in its
+and one corner at a time on 2026-12-20, with the first cut's circuits, benches and
+configuration: the decks that `signoff run` runs in CI, which gave the same figures in its
 `build/signoff/hagro/spec/values.csv`. All are simulations of the schematics with estimated
-wire loads. None is from a layout or from the model, which do not exist yet. Corners: tt is
+wire loads. None is from a layout or from the model. The half-cells' schematic has changed
+since: its timing resistor is the kit's fixed-width model with segments of 42.5 um, and its
+wire loads are gone (see Layout). The rows below have not been rerun on it. Corners: tt is
 tt, 1.8 V, 27 C; slow_cold is ss, 1.62 V, -40 C, R and C high; fast_hot is ff, 1.98 V, 125 C,
 R and C low. The specification runs coarse_step and vc_monotonic over mismatch samples at tt,
 and the figure there is the worst sample; the project's rows coarse_step_corners and
@@ -88,16 +90,23 @@ The project needs these on the machine:
   the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
   that failed is listed in `signoff/pending`.
 - ngspice 45 and the sky130A PDK under `$PDK_ROOT`.
+- Magic 8.3, Netgen 1.5 and KLayout 0.30 for the drawn blocks. Debian 13 has no Magic package,
+  so the machine must bring its own. The layout picture needs KLayout's Python module in
+  `$PYTHON_EXE`.
 - Python 3.11 or later. The Makefile installs pytest, numpy and matplotlib from PyPI into
   `build/venv`.
 
 ## Commands
 
-Each of these does its own set-up on a fresh machine:
+The main commands:
 
     make osc     # main job: the whole circuit at tt, printing frequency and supply current
     make test    # pytest of the measurement code
+    make layout  # every drawn block from its script into build/layout/CELL.gds
+    make png     # the layout pictures doc/layout_CELL.png
 
+The first two do their own set-up on a fresh machine. The last two need Magic, and KLayout's
+Python module, on the machine (see Tools).
 `make signoff` runs the whole sign-off, which is what `.ci/run` does for every configuration in
 `signoff/`. `make sim BENCH=trim CORNER=slow_cold` runs one bench at one corner while designing.
 
@@ -141,6 +150,43 @@ The sum is about 9,650 CPU seconds, about 20 minutes on 8 cores if every core st
 `signoff run` hands the runs to the machine's cores one per run. Its wall time in CI is
 recorded in the design review (DR-10).
 
+## Layout
+
+The half-cells are drawn by `layout/hagro_halfcells.tcl` from the kit's device generators, 52.0
+by 73.0 um. The four MIM plates stand in a 2 x 2 common centroid (cell 1 top left and bottom
+right) above the six high_po segments, which run across in the order dummy, R1A, R2A, R2B,
+R1B, dummy. Cell 1's string ends and switches sit on the left and cell 2's on the right, with
+the latch, phase drivers and CLK buffer between the switches in one row of columns, each a PMOS
+over an NMOS. Each X runs in metal 4 from its string and reset drain up a side to a bus in the
+gap between the plate columns, and each lower plate reaches its bus under the other cell's bus
+in metal 3. Every device is one finger of its schematic width, so that each keeps the model
+bin that the schematic simulates.
+
+![half-cell layout](doc/layout_hagro_halfcells.png)
+
+| pin | layer | place |
+|---|---|---|
+| X1, X2 | metal 4 | left and right edges, level with the resistor row |
+| TRIP1, TRIP2 | metal 3 | left and right edges, in the logic row |
+| PD, CLK | metal 4 | lower edge |
+| VDD, VSS | metal 1 | rails across the whole width, VSS on the lower edge |
+
+`signoff/hagro_halfcells.toml` judges the drawn block alone: DRC in KLayout and in Magic's
+full rules, LVS in Netgen, and one row on the extracted netlist (capacitance only).
+`benches/halfcells.sp` loads each X with 86 fF for its comparator, the trim bank at coarse
+code 0 and the wire, and times each cell from its phase edge to a fixed 0.35 VDD. The row
+runs at 1.8 V and 27 C, where the coarse code is found, and its bounds are the times that
+leave that code between 4 and 127.
+
+| row, at 1.8 V and 27 C | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| discharge_in_trim_range, cell 1 / cell 2 | 13.0 to 26.4 ns | 20.75 / 20.73 | 25.97 / 25.96 | 16.02 / 16.00 |
+
+Magic counts about 18 fF per plate between a top plate's metal 4 and its bottom plate's metal
+3, on top of the kit's MIM model, although the cap layer between them is at the top plate's
+potential. The extracted X load is therefore about 36 fF high, which makes the row pessimistic
+at the slow end. The whole `signoff run` of this configuration takes about 34 CPU seconds.
+
 ## Layout of the repository
 
 | folder | contents |
@@ -148,13 +194,15 @@ recorded in the design review (DR-10).
 | `spice/` | one subcircuit per block, and the top cell `hagro.spice` that the benches include |
 | `benches/` | ngspice decks |
 | `hagro/` | measurement code, and the trim and jitter benches that write their own decks |
-| `signoff/` | the configuration, its locked limits and the pending list |
+| `layout/` | one Magic script per drawn block, and the script that draws its picture |
+| `signoff/` | the configurations, the locked limits and the pending list |
 | `tests/` | pytest, with its waveform cases in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | the design review table and the notes on design failures |
 
 ## Status
 
-This is a first cut, judged on schematics with estimated wire loads. Nothing is drawn yet.
+This is a first cut, judged on schematics with estimated wire loads. The half-cells are drawn
+and signed off alone, but the whole-circuit benches still simulate their schematic.
 The jitter row misses at the hot end (see Results). The Python model, the delta-sigma modulator
 and its flow, the xschem views and the datasheet are not built. All of these are listed in
 `signoff/pending`, so `signoff run` ends SIGNOFF OPEN, not PASS: the design is not signed off.
