@@ -115,5 +115,8 @@ R-2. Status is taken from the runs that made the README's results, on the schema
      - The comparator and half-cells get configurations of kind analog with DRC, LVS and
        extracted simulation, and their extracted netlists replace the schematics in the
        whole-circuit, coarse and jitter benches. R, C and the bank are resized then.
-     - the drawn comparator and half-cells
-     - open: not drawn yet, listed in ``signoff/pending``
+     - the drawn comparator and half-cells, ``hagro_halfcells`` (discharge_in_trim_range)
+     - open: the half-cells are drawn and pass their own configuration, with the timing
+       segments cut from 46.5 to 42.5 um for the extracted load. Their netlist is not yet in
+       the whole-circuit benches, and the comparator is not drawn, listed in
+       ``signoff/pending``

@@ -48,8 +48,11 @@ configuration: the decks that `signoff run` runs in CI, which gave the same figu
 `build/signoff/hagro/spec/values.csv`. All are simulations of the schematics with estimated
 wire loads. None is from a layout or from the model. The half-cells' schematic has changed
 since: its timing resistor is the kit's fixed-width model with segments of 42.5 um, and its
-wire loads are gone (see Layout). The rows below have not been rerun on it. Corners: tt is
-tt, 1.8 V, 27 C; slow_cold is ss, 1.62 V, -40 C, R and C high; fast_hot is ff, 1.98 V, 125 C,
+wire loads are gone (see Layout). The rows below have not been rerun on it. After the change
+the trim bench's coarse search found code 14 at slow_cold (16.03 MHz) and 108 at fast_hot
+(15.96 MHz), against 6 and 90 on the first cut. Both runs then stopped at the 30-minute limit
+for one run, on a machine shared with other runs, before their fine codes and drift grid.
+Corners: tt is tt, 1.8 V, 27 C; slow_cold is ss, 1.62 V, -40 C, R and C high; fast_hot is ff, 1.98 V, 125 C,
 R and C low. The specification runs coarse_step and vc_monotonic over mismatch samples at tt,
 and the figure there is the worst sample; the project's rows coarse_step_corners and
 vc_monotonic_corners hold the same benches to the same limits at the nominal process of the
