@@ -42,8 +42,8 @@ Half-cell layout
   left notches narrower than 1.27 um between neighbours (nwell.2a). One well now covers the
   whole PMOS row.
 - **Shared guard rings.** Devices abutted at their generated pitch share a ring side, and
-  where their heights differ the two rows of tap contacts come closer than 0.17 um (licon.2). The
-  columns are now 2.1 um apart, each device in its own ring.
+  where their heights differ the two rows of tap contacts come closer than 0.17 um
+  (licon.2). The columns are now 2.1 um apart, each device in its own ring.
 - **Metal 3 beside the MIM plates.** The metal 3 that carries each lower plate under the
   other cell's bus came within 0.59 um of the bottom plates and 0.79 um of the cap layer,
   against 1.2 and 1.34 um (capm.2b, capm.11). The top plates of the two columns are now 8 um
