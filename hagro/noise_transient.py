@@ -21,7 +21,7 @@ STOP_S = 3.6e-6
 SKIPPED_PERIODS = 2
 MINIMUM_PERIODS = 48
 SEED = 7
-VC_SOURCE_OHMS = 20e3
+VC_SOURCE_OHMS = 1e3
 WORKERS = int(os.environ.get("JITTER_WORKERS", "2"))
 
 # Each run injects some of the sources: first stage, second stage, timing resistors
