@@ -1,11 +1,17 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 VENV := build/venv
 CONFIG := signoff/hagro.toml
 CORNER ?= tt
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# blocks drawn by a script layout/CELL.tcl
+DRAWN := hagro_comparator
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all osc test signoff clean
+.PHONY: all osc test sim signoff layout png clean
 
 all: osc
 
@@ -25,8 +31,25 @@ test: $(VENV)/ready
 sim: $(VENV)/ready
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: $(VENV)/ready
+signoff: $(VENV)/ready layout
 	signoff run $(CONFIG)
+
+# every drawn block into build/layout/CELL.gds, always from its script
+layout:
+	@mkdir -p build/layout
+	@for cell in $(DRAWN); do \
+	    rm -f build/layout/$$cell.gds; \
+	    PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl \
+	        </dev/null >build/layout/$$cell.log 2>&1; \
+	    if grep -q "^Error" build/layout/$$cell.log || [ ! -s build/layout/$$cell.gds ]; then \
+	        echo "layout: $$cell failed, see build/layout/$$cell.log"; exit 1; \
+	    fi; \
+	    echo "layout: build/layout/$$cell.gds"; \
+	done
+
+# the pictures doc/layout_CELL.png
+png: layout
+	@for cell in $(DRAWN); do PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/render.py $$cell || exit 1; done
 
 clean:
 	rm -rf build

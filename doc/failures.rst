@@ -52,6 +52,45 @@ Comparator and bias
   1,900 and 59, against 26,000 at tt 27 C, and the noise at DETECT refers to the input as
   209 and 707 uV rms. The next attempt takes the decision outside the clamp's loop.
 
+Comparator layout
+-----------------
+
+These were met on the drawn comparator and its extracted netlist (capacitance only).
+
+- **Drain columns beside the dummies.** The first extraction gave OUT1A 54.8 fF of wiring
+  capacitance against 53.8 fF on OUT1B, the whole difference to TAIL1. A's groups end the
+  column, and their outer drain columns faced the dummies' tail columns, where B's faced a
+  drain column of their own net. Every group now has the tail on its outer columns.
+- **Second-stage outputs on a shared track.** OUT2A and OUT2B first ran to XM3B and XM3A on
+  one track of the output row, where each crossed the stubs of different nets (OUT4 and OUT
+  on one side, UNBIASED on the other), and OUT2A read 22.8 fF against 22.4 fF. The feeds now
+  run above the row and drop onto the gates, mirrored, and the two then read 19.79 and
+  19.77 fF.
+- **Dummy gate ties.** The ties from the end dummies' outer columns to their gate bars ended
+  0.05 um from the bars' ends (m1.2). The bars now run over the dummies' end columns.
+- **Delay after extraction (open).** From IN crossing REF to OUT at mid-supply the extracted
+  comparator took 4.00, 4.41 and 3.65 ns at tt, slow_cold and fast_hot, against 2.82, 3.07
+  and 2.66 ns on the schematic. Metal 1 on the pairs' drain columns now covers only the part
+  under the drain straps, the output row's signal columns likewise, and the NMOS of the output
+  stage sit together at the centre, which gives 3.79, 4.17 and 3.47 ns. The loop budget
+  leaves the comparator 3.2 ns at slow_cold and 2.85 ns at tt. Removing each node's wiring
+  capacitance from the extracted netlist at tt shows where the time goes:
+
+  ========================  =================  ========
+  node                      wiring, fF         delay, ns
+  ========================  =================  ========
+  OUT1A, OUT1B              39.7 each          0.32
+  OUT2A, OUT2B              16.6 each          0.28
+  OUT3                      5.7                0.33
+  OUT4                      8.2                0.18
+  MIRROR                    5.2                0.10
+  ========================  =================  ========
+
+  About 7 fF of each first-stage figure is Magic's count between a MIM's top-plate metal 4
+  and its bottom plate (7.0 fF for one 8 um plate extracted alone), although the cap layer
+  between them is at the top plate's potential. The stages after the pole have to be
+  reworked for the extracted load. The sizes stay as designed until then.
+
 DAC
 ---
 
