@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # blocks drawn by a script layout/CELL.tcl
-DRAWN := hagro_halfcells
+DRAWN := hagro_halfcells hagro_comparator
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
