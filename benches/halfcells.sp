@@ -1,5 +1,5 @@
 Hagro half-cells alone, discharge time of each cell from its phase edge to 0.35 VDD
-* Each X carries a fixed capacitor standing for its comparator's input (30 fF), the trim bank
+* Each X carries a fixed capacitor standing for its comparator's input with its wiring (120 fF), the trim bank
 * at coarse code 0 (44 fF at tt) and the wire to both (12 fF).
 
 * SUPPLY
@@ -17,8 +17,8 @@ Rtrip2 trip2_src trip2 1k
 
 * HALF-CELLS AND LOADS
 Xdut vdd 0 pd x1 x2 trip1 trip2 clk hagro_halfcells
-Cx1 x1 0 86f
-Cx2 x2 0 86f
+Cx1 x1 0 176f
+Cx2 x2 0 176f
 Cclk clk 0 50f
 
 .tran 0.05n 200n

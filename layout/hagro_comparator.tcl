@@ -403,7 +403,7 @@ set n_lvt nfet_01v8_lvt
 set pmos [list \
     xmo1  {pfet_01v8 2 0.15 {OUT4 VDD OUT} 1 VDD -12.665} \
     xmh2  {pfet_01v8 0.42 0.15 {BIASED VDD OUT4} 1 VDD -10.585} \
-    xmt4b {pfet_01v8 4 1 {VBP VDD OUT4} 1 VDD -8.08} \
+    xmt3e {pfet_01v8 4 1 {VBP TAIL3 VDD} -1 VDD -8.08} \
     xmt4a {pfet_01v8 4 1 {VBP VDD OUT4} 1 VDD -5.15} \
     xm3b  [list $p_lvt 2 0.35 {OUT2A TAIL3 OUT3} -1 TAIL3 -1.14] \
     xm3a  [list $p_lvt 2 0.35 {OUT2B MIRROR TAIL3} 1 TAIL3 1.14] \
@@ -411,16 +411,17 @@ set pmos [list \
     xmt3b {pfet_01v8 4 1 {VBP TAIL3 VDD} -1 VDD 8.08} \
     xmt3c {pfet_01v8 4 1 {VBP TAIL3 VDD} -1 VDD 11.01} \
     xmt3d {pfet_01v8 4 1 {VBP TAIL3 VDD} -1 VDD 13.94} \
-    xme1  {pfet_01v8 0.42 0.15 {UNBIASED VDD BIASED} 1 VDD 16.445} \
+    xmt3f {pfet_01v8 4 1 {VBP TAIL3 VDD} -1 VDD 16.87} \
+    xme1  {pfet_01v8 0.42 0.15 {UNBIASED VDD BIASED} 1 VDD 19.375} \
 ]
 set nmos [list \
     xmo2  {nfet_01v8 0.84 0.15 {OUT4 VSS OUT} 1 VSS -12.665} \
     xmh1  {nfet_01v8 0.42 0.15 {UNBIASED OUT3 VSS} 1 VSS -5.4} \
-    xm4   [list $n_lvt 2 0.25 {OUT3 VSS OUT4} 1 VSS -3.27] \
+    xm4   [list $n_lvt 4 0.15 {OUT3 VSS OUT4} 1 VSS -3.27] \
     xmnb  [list $n_lvt 2 0.25 {MIRROR VSS OUT3} -1 VSS -1.09] \
     xmna  [list $n_lvt 2 0.25 {MIRROR MIRROR VSS} 1 VSS 1.09] \
     xmd1  {nfet_01v8 4 1 {VBN UNBIASED VSS} -1 VSS 5.15} \
-    xme2  {nfet_01v8 0.42 0.15 {UNBIASED VSS BIASED} 1 VSS 16.445} \
+    xme2  {nfet_01v8 0.42 0.15 {UNBIASED VSS BIASED} 1 VSS 19.375} \
 ]
 foreach {name spec} $pmos {
     lassign $spec device w l terminals side body x
@@ -436,7 +437,7 @@ foreach {name spec} $nmos {
 set well_top [expr {$rail_vdd + 0.265}]
 set well_bottom [expr {$rail_vdd - 2 * $tail_half - 0.265}]
 rect nwell [expr {-12.665 - 1.055 - 0.265}] $well_bottom [expr {-5.15 + 1.215 + 0.265}] $well_top
-rect nwell [expr {5.15 - 1.215 - 0.265}] $well_bottom [expr {16.445 + 0.79 + 0.265}] $well_top
+rect nwell [expr {5.15 - 1.215 - 0.265}] $well_bottom [expr {19.375 + 0.79 + 0.265}] $well_top
 rect nwell [expr {-1.14 - 0.89 - 0.265}] [expr {$rail_vdd - 0.6 - 3.31 - 0.265}] \
     [expr {1.14 + 0.89 + 0.265}] [expr {$rail_vdd - 0.6 + 0.265}]
 

@@ -1,6 +1,6 @@
 # SIZES
 # A change to either of the first two goes into spice/hagro_halfcells.spice in the same commit.
-set resistor_length 36     ;# each timing-resistor segment, um
+set resistor_length 33.5   ;# each timing-resistor segment, um
 set mim_side 14.07         ;# each MIM plate, square, um
 
 set reset_width 16         ;# reset PMOS, as the schematic's

@@ -19,15 +19,15 @@ XR2A OUT2A VSS VSS sky130_fd_pr__res_high_po w=0.69 l=38 $ 18 kohm, gain near 4,
 XR2B OUT2B VSS VSS sky130_fd_pr__res_high_po w=0.69 l=38 $ matches XR2A
 
 * OUTPUT STAGE
-* OUT3 is the only high-gain node. XM4 copies the mirror's current density, so it switches
-* where the pair balances, and its pull-up flows only after a trip.
-XMT3 TAIL3 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 $ 19 uA
+* OUT3 is the only high-gain node, so XM4's threshold needs no match to the mirror: an error
+* of 0.1 V there is below 0.1 mV at IN. XM4's pull-up flows only after a trip.
+XMT3 TAIL3 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6 $ 28 uA, slews OUT3 with its wiring
 XM3A MIRROR OUT2B TAIL3 TAIL3 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, OUT3 charges fast
 XM3B OUT3 OUT2A TAIL3 TAIL3 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XM3A
 XMNA MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low Vgs leaves the pair 0.3 V
 XMNB OUT3 MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMNA
-XMT4 OUT4 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ 9.4 uA, the mirror's density in XM4
-XM4 OUT4 OUT3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMNB
+XMT4 OUT4 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4.7 uA pull-up, OUT4 back high within 2 ns
+XM4 OUT4 OUT3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong against XMT4, switches low in OUT3's swing
 
 * BIAS DETECT
 XMD1 UNBIASED VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one bias unit

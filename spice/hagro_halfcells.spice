@@ -1,16 +1,16 @@
 .subckt hagro_halfcells VDD VSS PD X1 X2 TRIP1 TRIP2 CLK
 
 * TIMING CELL 1
-XR1A X1 m1 VSS sky130_fd_pr__res_high_po_1p41 l=36 $ half of 17.0 kohm at 27 C, width set by the DAC's TC null
-XR1B m1 bot1 VSS sky130_fd_pr__res_high_po_1p41 l=36 $ second half
+XR1A X1 m1 VSS sky130_fd_pr__res_high_po_1p41 l=33.5 $ half of 15.9 kohm at 27 C, width set by the DAC's TC null
+XR1B m1 bot1 VSS sky130_fd_pr__res_high_po_1p41 l=33.5 $ second half
 XC1A X1 VSS sky130_fd_pr__cap_mim_m3_1 w=14.07 l=14.07 $ half of 809 fF fixed, C0 0.89 pF with parasitics
 XC1B X1 VSS sky130_fd_pr__cap_mim_m3_1 w=14.07 l=14.07 $ second half
 XMR1 X1 ph1 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ within 1 mV of VDD 2.9 ns after a trip at tt, hvt for leakage into X
 XME1 bot1 ph1 VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ Ron 53 ohm at ss 1.62 V -40 C, 83 ohm (0.5% of R) at ss 1.62 V 125 C
 
 * TIMING CELL 2
-XR2A X2 m2 VSS sky130_fd_pr__res_high_po_1p41 l=36 $ as cell 1
-XR2B m2 bot2 VSS sky130_fd_pr__res_high_po_1p41 l=36 $ as cell 1
+XR2A X2 m2 VSS sky130_fd_pr__res_high_po_1p41 l=33.5 $ as cell 1
+XR2B m2 bot2 VSS sky130_fd_pr__res_high_po_1p41 l=33.5 $ as cell 1
 XC2A X2 VSS sky130_fd_pr__cap_mim_m3_1 w=14.07 l=14.07 $ as cell 1
 XC2B X2 VSS sky130_fd_pr__cap_mim_m3_1 w=14.07 l=14.07 $ as cell 1
 XMR2 X2 ph2 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as cell 1
