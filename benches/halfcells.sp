@@ -1,6 +1,6 @@
 Hagro half-cells alone, discharge time of each cell from its phase edge to 0.35 VDD
-* Each X carries a fixed capacitor standing for its comparator's input with its wiring (120 fF), the trim bank
-* at coarse code 0 (44 fF at tt) and the wire to both (12 fF).
+* Each X carries a fixed capacitor standing for its comparator's input with its wiring
+* (120 fF), the trim bank at coarse code 0 (44 fF at tt) and the wire to both (12 fF).
 
 * SUPPLY
 Vdd vdd 0 {vdd}
