@@ -21,14 +21,14 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 # whole circuit at one corner, printing frequency and current
-osc: $(VENV)/ready
+osc: $(VENV)/ready layout
 	signoff sim $(CONFIG) osc --corner $(CORNER)
 
 test: $(VENV)/ready
 	$(VENV)/bin/python -m pytest -q tests
 
 # one bench at one corner while designing: make sim BENCH=wakeup CORNER=slow_cold
-sim: $(VENV)/ready
+sim: $(VENV)/ready layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 signoff: $(VENV)/ready layout

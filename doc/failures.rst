@@ -26,18 +26,20 @@ Half-cell layout
 ----------------
 
 - **Fixed-width resistor model.** Magic extracts the timing segments as
-  sky130_fd_pr__res_high_po_1p41, so the schematic now names that model too. It does not
-  simulate the same as the generic res_high_po at w = 1.41. At l = 46.5 um and 1 V across one
-  segment it read 10.95 kohm at tt and 27 C against 10.74 kohm. Over -40 to 125 C it read
-  1.8 to 2.0% higher at tt, 3.9 to 4.1% higher with the resistors high and 0.7 to 0.9% lower
-  with them low.
-- **Slow corner beyond the coarse trim.** With that model and the extracted wiring, the
-  half-cell bench at ss, resistors and capacitors high, 1.8 V and 27 C gave 28.36 ns from the
-  phase edge to 0.35 VDD with the bank at code 0. The trim then has to go below code 4 to
-  reach 16 MHz, since at most 26.4 ns leaves room for code 4 with the planned loop of up to
-  3.55 ns. At the three corners the extraction added 6.1 to 7.7% to the schematic's time. Each
-  segment is now 42.5 um long (20.1 kohm a cell at tt), which gives 25.97 ns there, 20.75 ns
-  at tt and 16.02 ns at ff.
+  sky130_fd_pr__res_high_po_1p41, so the schematic names that model too. In the kit's
+  combined models, which every bench loads, it is the generic res_high_po at w = 1.41 and
+  reads the same (10.99 kohm for l = 46.5 um at tt and 27 C). The older library under
+  libs.tech/ngspice reads 1.8 to 4.1% higher, which first made the two look different.
+- **Slow corner beyond the coarse trim.** With the reworked comparator (about 120 fF on each
+  X with its wiring, and a loop of 3.5 to 4.5 ns at 1.8 V and 27 C) and both blocks
+  extracted, the core ramp search at ss, resistors and capacitors high, found code 1, below
+  the floor of 4. Each segment is now 33.5 um long (15.9 kohm a cell at tt), which puts the
+  search at codes 45, 8 and 113 at tt, slow_cold and fast_hot. The half-cell bench gives
+  17.98, 22.32 and 14.01 ns from the phase edge to 0.35 VDD with the bank at code 0.
+- **Middle nodes on the VSS strap.** Below about 41 um the straps joining each cell's two
+  segments, drawn inside the pads, landed on the metal 2 VSS strap beside the logic row, and
+  LVS found both middle nodes on VSS. A strap that would meet the VSS strap or a VSS-end line
+  is now drawn outside the pads. Lengths from 32 to 42.5 um pass DRC and LVS.
 - **Well notches.** Each generated PMOS brings its own n-well, and wells of unequal height
   left notches narrower than 1.27 um between neighbours (nwell.2a). One well now covers the
   whole PMOS row.
@@ -49,35 +51,53 @@ Half-cell layout
   against 1.2 and 1.34 um (capm.2b, capm.11). The top plates of the two columns are now 8 um
   apart.
 
-Comparator and bias
--------------------
+Comparator, first cut
+---------------------
 
-- **Squeezed second pair.** A plain second stage with an NMOS mirror near 0.6 V pushed the
-  subthreshold pair into triode, for a gain of about 3. The second stage is now folded.
-- **Trip from the rail.** The high-gain second-stage output rested at its rail before each
-  crossing and cost 2 to 3 ns. An active clamp now holds it just below its balance level,
-  fed from the second tail so that it adds no supply current. A cascode on the clamp's sense
-  device removed the Miller capacitance that slowed its release.
-- **Fold reference against the clamp.** A resistor fold reference rose with temperature
-  while the clamp level fell, so at fast_hot the fold passed the clamp and the sinks sat in
-  triode. An NMOS diode reference tracks the clamp and cut the delay by about 0.25 ns.
+The first cut's comparator (a folded second stage with an active clamp) was replaced by the
+one designed for noise. These notes explain the parts of it that the bias still carries.
+
 - **Bias core in strong inversion.** It moved the first stage's output level from 0.31 to
-  0.75 V across corners. The core is back in weak inversion, and the sinks have their own
-  strong-inversion diode.
-- **Output glitch after release.** OUT rose to 1.9 V about 30 ns after power-down release,
-  from the bias overshoot. A hold, released about 0.2 us after the bias is detected, now
-  keeps OUT low.
+  0.75 V across corners. The core is back in weak inversion.
 - **Start-up overshoot.** The first start-up device drove the bias to 6 times its final
   current. At w = 0.42, l = 4 the peak is 1.4 to 1.8 times.
 - **lvt length.** pfet_01v8_lvt has no model bin below l = 0.35, so every such device is at
   least that long.
+- **Jitter at the hot end (first attempt).** The first cut's estimate missed 10 ps rms at
+  tt 125 C and at fast_hot, and was not credible elsewhere: it divided the noise at the
+  clamped decision node by that node's DC gain, which counts the input noise only below the
+  node's 4 MHz pole. Its clamp also closed a loop in the decision path. The comparator was
+  redesigned for noise (next section).
 
-- **Jitter at the hot end (open, first attempt).** The jitter estimate misses 10 ps rms at
-  tt 125 C (21.5 ps) and at fast_hot 27 and 125 C (12.2 and 41.8 ps). At its trip the
-  decision node DETECT must sit at the output buffer's threshold, which is 1.0 to 1.1 V at
-  ff and hot. There the gain from X to DETECT through the clamped second stage falls to
-  1,900 and 59, against 26,000 at tt 27 C, and the noise at DETECT refers to the input as
-  209 and 707 uV rms. The next attempt takes the decision outside the clamp's loop.
+Comparator designed for noise
+-----------------------------
+
+- **Second pair squeezed by a low-threshold mirror.** A pfet_01v8_lvt second pair over an
+  nfet_01v8_lvt mirror (w = 8, l = 0.5) left the pair 0.18 V (TAIL2 at 0.79 V, the mirror at
+  0.61 V at tt) and a gain of 5.
+- **Second-stage output held under its tail.** With a PMOS pair and a mirror load, OUT2
+  cannot rise above TAIL2, about 0.9 V, which is barely the next inverter's threshold. The
+  stage took 3.0 ns at tt. A common-source stage after the mirror fixed the level but not the
+  time.
+- **Mirror-loaded second stage integrates its own noise.** A seeded transient-noise run of
+  the core at tt with 22.7 nV/rtHz at that stage's input gave 6.8 ps rms of period jitter
+  from it alone, an effective noise bandwidth of 264 MHz against a small-signal bandwidth of
+  5 MHz at the trip point, and 65% of its noise came from the mirror. The second stage now
+  has resistor loads and a pole of its own near 450 MHz, so that its noise bandwidth is
+  defined, and the only high-gain node (OUT3) sits behind it, where its noise is divided by
+  the gain of both stages.
+- **Delay after extraction.** The drawn comparator took 3.79, 4.17 and 3.47 ns from IN
+  crossing REF to OUT at tt, slow_cold and fast_hot, against 2.82, 3.07 and 2.66 ns on the
+  schematic (see Comparator layout). The output stage's tail now has six units (28 uA), and
+  XM4 is nfet_01v8_lvt w = 4, l = 0.15 against a one-unit pull-up, so that it switches low in
+  OUT3's swing instead of near its top. The extracted delay is now 3.44, 3.85 and 2.94 ns. It
+  is still above the 3.2 ns of the comparator's own row at tt and slow_cold (second
+  attempt, in ``signoff/pending``).
+- **Trim floor after the rework (R-8).** The longer loop and the wider input pair moved the
+  trim at tt from code 36 to code 15 with the timing resistor unchanged, so slow_cold could
+  not reach 16 MHz. The timing resistor went from 22.0 to 15.9 kohm in two steps (see the
+  half-cell layout notes), and the enable switch from 12 to 14 um to keep its on-resistance
+  near 0.5% of R.
 
 Comparator layout
 -----------------
@@ -95,7 +115,7 @@ These were met on the drawn comparator and its extracted netlist (capacitance on
   19.77 fF.
 - **Dummy gate ties.** The ties from the end dummies' outer columns to their gate bars ended
   0.05 um from the bars' ends (m1.2). The bars now run over the dummies' end columns.
-- **Delay after extraction (open).** From IN crossing REF to OUT at mid-supply the extracted
+- **Delay after extraction.** From IN crossing REF to OUT at mid-supply the extracted
   comparator took 4.00, 4.41 and 3.65 ns at tt, slow_cold and fast_hot, against 2.82, 3.07
   and 2.66 ns on the schematic. Metal 1 on the pairs' drain columns now covers only the part
   under the drain straps, the output row's signal columns likewise, and the NMOS of the output
@@ -115,8 +135,8 @@ These were met on the drawn comparator and its extracted netlist (capacitance on
 
   About 7 fF of each first-stage figure is Magic's count between a MIM's top-plate metal 4
   and its bottom plate (7.0 fF for one 8 um plate extracted alone), although the cap layer
-  between them is at the top plate's potential. The stages after the pole have to be
-  reworked for the extracted load. The sizes stay as designed until then.
+  between them is at the top plate's potential. The output stage was then reworked for the
+  extracted load (see Comparator designed for noise).
 
 DAC
 ---
@@ -158,3 +178,11 @@ Whole circuit
   it took steps closer than that. One coarse sample at slow_cold had two rows at the same
   printed time, and the reader refused it as time that does not increase. Equal times are
   now read. Time that runs backwards still fails.
+- **Silent trrandom current sources.** In ngspice 45 a current source with a trrandom value
+  drew nothing: a 22 kohm and 1.2 pF node fed by one showed 0 V rms, where kT/C is 59 uV. The
+  transient-noise runs drive a voltage-controlled current source from a trrandom voltage on
+  a node of its own.
+- **Noise floor from V_C's source.** With V_C fed through 20 kohm onto its 7 pF decap, the
+  comparators' kickback moved V_C from period to period over a 140 ns time constant, and the
+  noise-free run's period spread was 2.19 ps rms at tt. Fed through 1 kohm, as the core ramp
+  benches are, the floor is 0.52 ps.

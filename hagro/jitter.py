@@ -6,7 +6,7 @@ from hagro.waveform import WaveformError
 
 # Bandwidth factors from the seeded transient-noise run of the core (design review, jitter
 # calibration). They are never below 1.
-FIRST_FACTOR = 1.0
+FIRST_FACTOR = 1.75
 SECOND_FACTOR = 1.0
 
 FIRST_OUTPUT = ("xcmp.out1a", "xcmp.out1b")
@@ -14,7 +14,9 @@ SECOND_OUTPUT = ("xcmp.out2a", "xcmp.out2b")
 NOISE_BAND = "dec 40 100k 10g"
 TIMING_OHMS = 17.5e3  # the half-cell resistor at 27 C, the centre of the first trip sweep
 SLOPE_WINDOW_V = 0.01
-LINEAR_WINDOW_V = 0.05
+# The second stage's outputs swing 0.7 V apart when it is fully steered. At the trip they sit
+# up to 85 mV apart, the output stage's systematic offset seen through its low gain.
+LINEAR_WINDOW_V = 0.15
 TRIP_SWEEPS = 5
 
 
@@ -93,7 +95,8 @@ set wr_vecnames
 ac {NOISE_BAND}
 let first_gain = abs(v({first[0]}) - v({first[1]}))
 let second_gain = abs(v({second[0]}) - v({second[1]}))
-wrdata STEM_gain.txt first_gain second_gain
+let first_own = first_gain / abs(v(xin) - v(vc))
+wrdata STEM_gain.txt first_gain second_gain first_own
 
 * densities referred to the series source
 noise {differential(first)} vseries {NOISE_BAND}
@@ -119,16 +122,18 @@ def slope(runner, coarse, vref, vdd, temp):
 
 
 def spectra(runner, stem):
-    """Frequency, both gains and both densities from the tables of one noise run."""
+    """Frequency, the gains and both densities from the tables of one noise run."""
     folder = runner.folder
-    gain = waveform.read_table(folder / f"{stem}_gain.txt", ["first_gain", "second_gain"], "frequency")
+    gain = waveform.read_table(folder / f"{stem}_gain.txt", ["first_gain", "second_gain", "first_own"],
+                               "frequency")
     first = waveform.read_table(folder / f"{stem}_first.txt", ["first_density"], "frequency")
     total = waveform.read_table(folder / f"{stem}_total.txt", ["total_density"], "frequency")
     freq = gain["frequency"]
     for table in (first, total):
         if table["frequency"].shape != freq.shape or (table["frequency"] != freq).any():
             raise WaveformError(f"{stem}: the ac and noise tables have different frequencies")
-    return freq, gain["first_gain"], gain["second_gain"], first["first_density"], total["total_density"]
+    return (freq, gain["first_gain"], gain["second_gain"], gain["first_own"], first["first_density"],
+            total["total_density"])
 
 
 def shares(runner, stem):

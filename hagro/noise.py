@@ -54,23 +54,27 @@ def integrate(freq, density, low, high):
     return float(np.sum(np.diff(grid) * (values[1:] + values[:-1]) / 2.0))
 
 
-def stage_shares(freq, first_gain, second_gain, first_density, total_density,
+def stage_shares(freq, first_gain, second_gain, first_own, first_density, total_density,
                  first_factor, second_factor):
     """Noise of each comparator stage referred to the timing node, in uV rms.
 
     first_gain and second_gain run from the series source at the comparator input to the
-    first and second stages' differential outputs. first_density is the input-referred power
+    first and second stages' differential outputs, and first_own from the comparator's own
+    inputs to the first stage's outputs, which sets that stage's bandwidth. The series source
+    also moves the timing node through the input capacitance, which puts a dip of up to 3 dB
+    in first_gain near the node's own corner. first_density is the input-referred power
     density seen at the first stage's output, and total_density the one seen at the second
     stage's output. The difference is the second stage's own noise, which is taken back to its
     input and divided by the first stage's gain at low frequency. input_uv holds everything up
     to the first stage (timing node, V_C and the first stage), first_stage_uv the first stage's
     white density over its bandwidth alone.
     """
-    freq, first_gain, second_gain, first_density, total_density = _checked(
-        freq, np.abs(first_gain), np.abs(second_gain), first_density, total_density)
+    freq, first_gain, second_gain, first_own, first_density, total_density = _checked(
+        freq, np.abs(first_gain), np.abs(second_gain), np.abs(first_own), first_density,
+        total_density)
     if first_factor < 1 or second_factor < 1:
         raise ValueError("a bandwidth factor is never below 1")
-    first_corner = corner_frequency(freq, first_gain)
+    first_corner = corner_frequency(freq, first_own)
     second_corner = corner_frequency(freq, second_gain / first_gain)
 
     # a small negative difference is numerical; a large one is a broken deck

@@ -126,8 +126,9 @@ def calibrate(name, temp):
     source = (f"Vref vc_source 0 {vref:.9f}\nRref vc_source vc {VC_SOURCE_OHMS:g} noisy=0\n"
               "XCvc vc 0 sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5 m=4")
     stem, _ = runner.run("noise", jitter.noise_deck(coarse, current, vdd, source), vdd, temp)
-    freq, first_gain, second_gain, first_density, total_density = jitter.spectra(runner, stem)
-    plain = noise.stage_shares(freq, first_gain, second_gain, first_density, total_density, 1.0, 1.0)
+    freq, first_gain, second_gain, first_own, first_density, total_density = jitter.spectra(runner, stem)
+    plain = noise.stage_shares(freq, first_gain, second_gain, first_own, first_density,
+                               total_density, 1.0, 1.0)
     first_corner = plain["first_bandwidth_mhz"] * 1e6
     second_corner = plain["second_bandwidth_mhz"] * 1e6
     gain = plain["first_gain"]

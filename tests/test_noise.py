@@ -67,7 +67,7 @@ def synthetic(first_white, second_white, first_gain=4.0, second_gain=4.0):
     second = first * single_pole(second_gain, SECOND_POLE)
     first_density = np.full_like(FREQ, first_white)
     total_density = first_density + second_white / first ** 2
-    return first, second, first_density, total_density
+    return first, second, first, first_density, total_density
 
 
 def test_shares_of_white_stages():
@@ -102,9 +102,18 @@ def test_factor_below_one_is_refused():
 
 
 def test_second_output_quieter_than_first_fails():
-    first, second, first_density, total_density = synthetic(5e-17, 1.2e-16)
+    first, second, own, first_density, total_density = synthetic(5e-17, 1.2e-16)
     with pytest.raises(WaveformError, match="less noise"):
-        noise.stage_shares(FREQ, first, second, total_density, first_density, 1.0, 1.0)
+        noise.stage_shares(FREQ, first, second, own, total_density, first_density, 1.0, 1.0)
+
+
+def test_first_bandwidth_comes_from_the_stage_itself():
+    # a 3.5 dB dip near 10 MHz in the gain from the series source must not set the bandwidth
+    first, second, own, first_density, total_density = synthetic(5e-17, 1.2e-16)
+    dip = 1 - 0.33 * np.exp(-np.log(FREQ / 10e6) ** 2)
+    stages = noise.stage_shares(FREQ, first * dip, second * dip, own, first_density,
+                                total_density, 1.0, 1.0)
+    assert stages["first_bandwidth_mhz"] == pytest.approx(90, rel=0.01)
 
 
 # PERIOD JITTER
