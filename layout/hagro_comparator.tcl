@@ -11,7 +11,8 @@ set dummy_group 2          ;# fingers of each end dummy
 
 set first_load 16.0        ;# XR1A, XR1B
 set second_load 38.0       ;# XR2A, XR2B
-set pole_side 8.0          ;# XC1A, XC1B
+set pole_width 10.0        ;# XC1A, XC1B, across the cell
+set pole_length 8.0        ;# XC1A, XC1B, down the cell
 
 set tail_width 4.0         ;# bias unit, w = 4, l = 1
 set tail_length 1.0
@@ -19,7 +20,7 @@ set first_tail 24
 set second_tail 8
 
 # PLACES
-set edge 24.0              ;# half width of the cell
+set edge 26.0              ;# half width of the cell
 set track_pitch 0.74
 
 # HELPERS
@@ -264,14 +265,14 @@ proc load_wiring {y length drop_x bar_x} {
 
 loads xr1 $y_row3 $first_load
 load_wiring $y_row3 $first_load 8.4 9.6
-set pole_x [expr {$first_load / 2.0 + 2.73 + 1.0 + 4.93}]
-place sky130_fd_pr__cap_mim_m3_1 xc1a -$pole_x $y_row3 flip w $pole_side l $pole_side
-place sky130_fd_pr__cap_mim_m3_1 xc1b $pole_x $y_row3 none w $pole_side l $pole_side
+set pole_x [expr {$first_load / 2.0 + 2.73 + 1.0 + $pole_width / 2.0 + 0.93}]
+place sky130_fd_pr__cap_mim_m3_1 xc1a -$pole_x $y_row3 flip w $pole_width l $pole_length
+place sky130_fd_pr__cap_mim_m3_1 xc1b $pole_x $y_row3 none w $pole_width l $pole_length
 
 # load ring and VSS ends to the capacitors' bottom plates
 foreach side {-1 1} {
     via2 [expr {$side * 9.6}] $y_row3
-    hwire metal3 [expr {$side * 9.6}] [expr {$side * ($pole_x - 4.8)}] $y_row3 0.3
+    hwire metal3 [expr {$side * 9.6}] [expr {$side * ($pole_x - $pole_width / 2.0 - 0.8)}] $y_row3 0.3
 }
 
 # FIRST STAGE OUTPUTS
@@ -462,18 +463,19 @@ set pull_top [expr {$y_pair2 + 10.145}]
 set pull_bottom [expr {$y_pair2 - 10.145}]
 via1 [expr {$pull_x + 0.18}] $pull_top
 via1 [expr {$pull_x + 0.865}] $pull_top
-hwire metal2 [expr {$pull_x + 0.05}] 23.3 $pull_top 0.2
-via2 23.3 $pull_top
-via3 23.3 $pull_top
+hwire metal2 [expr {$pull_x + 0.05}] [expr {$edge - 0.7}] $pull_top 0.2
+via2 [expr {$edge - 0.7}] $pull_top
+via3 [expr {$edge - 0.7}] $pull_top
 via1 [expr {$pull_x - 0.35}] $y_pair2
-hwire metal2 [expr {$pull_x - 0.48}] 21.5 $y_pair2 0.2
-via2 21.5 $y_pair2
-via3 21.5 $y_pair2
+hwire metal2 [expr {$pull_x - 0.48}] [expr {$edge - 2.5}] $y_pair2 0.2
+via2 [expr {$edge - 2.5}] $y_pair2
+via3 [expr {$edge - 2.5}] $y_pair2
 via1 [expr {$pull_x + 0.18}] $pull_bottom
-hwire metal2 [expr {$pull_x + 0.05}] 22.5 $pull_bottom 0.2
-vwire metal2 22.5 [track_y UNBIASED] [expr {$pull_bottom + 0.2}] 0.2
-via2 22.5 [track_y UNBIASED]
-track_reach UNBIASED 22.5
+set unbiased_x [expr {$edge - 1.5}]
+hwire metal2 [expr {$pull_x + 0.05}] $unbiased_x $pull_bottom 0.2
+vwire metal2 $unbiased_x [track_y UNBIASED] [expr {$pull_bottom + 0.2}] 0.2
+via2 $unbiased_x [track_y UNBIASED]
+track_reach UNBIASED $unbiased_x
 
 # PIN TRACKS
 foreach net {VBP OUT VBN} {track_reach $net [expr {0.19 - $edge}]}
@@ -496,14 +498,14 @@ vwire metal3 0 [track_y VBP] [expr {$y_tail1 - $tail_half + 0.515 + 0.19}] 0.2
 # edges, VDD outermost. The capacitors' bottom-plate contacts lie under the VSS straps.
 foreach rail [list [expr {$y_tail1 + $tail_half}] [expr {$y_tail2 + $tail_half}] $rail_vdd] {
     rect metal1 -$edge [expr {$rail - 0.115}] $edge [expr {$rail + 0.5}]
-    foreach side {-1 1} {stack [expr {$side * 23.3}] [expr {$rail + 0.2}] 4}
+    foreach side {-1 1} {stack [expr {$side * ($edge - 0.7)}] [expr {$rail + 0.2}] 4}
 }
 rect metal1 -$edge $bottom $edge [expr {$rail_vss + 0.115}]
 foreach side {-1 1} {
-    stack [expr {$side * 21.5}] [expr {$rail_vss - 0.2}] 4
-    stack [expr {$side * 21.645}] $y_load2 4
-    rect metal4 [expr {$side * 22.8}] $bottom [expr {$side * 23.8}] $top
-    rect metal4 [expr {$side * 21.0}] $bottom [expr {$side * 22.0}] $top
+    stack [expr {$side * ($edge - 2.5)}] [expr {$rail_vss - 0.2}] 4
+    stack [expr {$side * ($edge - 2.355)}] $y_load2 4
+    rect metal4 [expr {$side * ($edge - 1.2)}] $bottom [expr {$side * ($edge - 0.2)}] $top
+    rect metal4 [expr {$side * ($edge - 3.0)}] $bottom [expr {$side * ($edge - 2.0)}] $top
 }
 
 # PINS

@@ -8,8 +8,8 @@ XM1A OUT1A IN TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt w=144 l=0.5 nf=12 ad=20.88
 XM1B OUT1B REF TAIL1 TAIL1 sky130_fd_pr__pfet_01v8_lvt w=144 l=0.5 nf=12 ad=20.88 as=24.36 pd=147.5 ps=172.1 $ matches XM1A
 XR1A OUT1A VSS VSS sky130_fd_pr__res_high_po w=0.69 l=16 $ 7.8 kohm, gain near 4.8 at an output level of 0.44 V
 XR1B OUT1B VSS VSS sky130_fd_pr__res_high_po w=0.69 l=16 $ matches XR1A
-XC1A OUT1A VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ pole capacitor with the second pair's gates
-XC1B OUT1B VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ matches XC1A
+XC1A OUT1A VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=8 $ pole capacitor with the second pair's gates and the wiring
+XC1B OUT1B VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=8 $ matches XC1A
 
 * SECOND STAGE
 XMT2 TAIL2 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 $ 38 uA
