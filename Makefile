@@ -11,7 +11,7 @@ DRAWN := hagro_halfcells hagro_comparator
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all osc test sim signoff layout png jitter-transient loop-delay clean
+.PHONY: all osc test sim signoff layout png jitter-transient loop-delay crossed clean
 
 all: osc
 
@@ -59,6 +59,10 @@ jitter-transient: $(VENV)/ready
 VIEW ?= schematic
 loop-delay: $(VENV)/ready
 	python3 -m hagro.loop_delay $(VIEW)
+
+# each block's shortest bench at the crossed corners, outside CI: make crossed CROSSED="ss_hot osc"
+crossed: $(VENV)/ready layout
+	python3 -m hagro.crossed $(CROSSED)
 
 clean:
 	rm -rf build
