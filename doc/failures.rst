@@ -117,6 +117,16 @@ These were met on the drawn comparator and its extracted netlist (capacitance on
   and its bottom plate (7.0 fF for one 8 um plate extracted alone), although the cap layer
   between them is at the top plate's potential. The stages after the pole have to be
   reworked for the extracted load. The sizes stay as designed until then.
+- **Delay at the crossed corners (open).** At ss, 1.62 V and 125 C with resistors and
+  capacitors high the extracted comparator took 4.26 ns, and at ff, 1.98 V and 125 C with
+  them high 3.97 ns, against 3.85 ns at slow_cold on the same netlist. The first-stage pole
+  alone lags 2.46 and 2.50 ns there, against 1.89 ns at tt and 1.23 ns at ff, 1.62 V, 125 C
+  with them low. The load resistors' sheet and temperature coefficient and the MIM corner all
+  enter its time constant, and the bias current, which follows kT/R, slows the later stages
+  by about 0.3 ns when the resistors are high. A MIM of 6 by 6 um in place of 8 by 8 cut the
+  lag at ss and 125 C only to 2.06 ns, since the MIM is less than half of the node's
+  capacitance. The rework has to meet the row at both hot corners with the passives high
+  (Crossed corners, What failed). The sizes stay as designed until then.
 
 DAC
 ---
