@@ -28,6 +28,9 @@ Rt6 lo t6 1k
 Xdut vdd 0 pd c0 c1 c2 c3 c4 c5 c6 c7 t0 t1 t2 t3 t4 t5 t6 clk hagro
 Cclk clk 0 50f
 
+* KLU in place of Sparse 1.3 halves the run time of the whole circuit
+.option klu
+
 * START
 * Cell 1 discharging, both timing nodes at the supply; VC takes its own DC value.
 .ic v(xdut.xhc.q)={vdd} v(xdut.xhc.qb)=0 v(xdut.x1)={vdd} v(xdut.x2)={vdd}

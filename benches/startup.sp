@@ -2,6 +2,9 @@ Hagro start-up of the bias after release and after a slow supply ramp, and of th
 .include spice/hagro.spice
 .param whole_on=0
 
+* KLU in place of Sparse 1.3 halves the run time of the whole circuit
+.option klu
+
 * A: BIAS WITH BOTH COMPARATORS, POWER-DOWN RELEASED AT 100 NS
 Vsup_a vdd_a 0 {vdd}
 Vbias_a vdd_a bias_a 0

@@ -111,6 +111,8 @@ Vpd pd 0 0
 Xdut vdd 0 pd {CODES} {TRIMS} clk hagro
 Cclk clk 0 50f
 .ic v(xdut.xhc.q)={{vdd}} v(xdut.xhc.qb)=0 v(xdut.x1)={{vdd}} v(xdut.x2)={{vdd}}
+* KLU in place of Sparse 1.3 halves the run time
+.option klu
 .tran 0.5n {WHOLE_STOP_NS}n
 .control
 save clk
