@@ -35,7 +35,8 @@ Cclk clk 0 50f
 * Cell 1 discharging, both timing nodes at the supply; VC takes its own DC value.
 .ic v(xdut.xhc.q)={vdd} v(xdut.xhc.qb)=0 v(xdut.x1)={vdd} v(xdut.x2)={vdd}
 
-.tran 0.5n 1u
+* The record holds the two dropped periods and at least three more down to 10 MHz.
+.tran 0.5n 650n
 .control
 save clk vdd#branch
 run

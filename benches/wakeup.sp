@@ -31,8 +31,9 @@ Cclk clk 0 50f
 * KLU in place of Sparse 1.3 halves the run time of the whole circuit
 .option klu
 
-* Power-down is released at 100 ns, and the record runs 3.5 us beyond it.
-.tran 0.5n 3.6u
+* Power-down is released at 100 ns. The record ends 2.9 us after it, which leaves eight whole
+* periods after the first 2 us down to 10 MHz.
+.tran 0.5n 3u
 .control
 save clk
 run

@@ -1,6 +1,9 @@
+import math
 import os
 import subprocess
 from pathlib import Path
+
+import numpy as np
 
 from hagro import waveform
 from hagro.waveform import WaveformError
@@ -99,13 +102,23 @@ TRIMS = " ".join(f"t{bit}" for bit in range(7))
 
 # WHOLE CIRCUIT
 
-WHOLE_STOP_NS = 450
 SKIPPED_PERIODS = 2
+MEASURED_PERIODS = 3
+# CLK first rises one period after the start, at the end of cell 2's first discharge, so a
+# record of this many periods holds every edge of the skipped and measured periods.
+RECORD_PERIODS = SKIPPED_PERIODS + MEASURED_PERIODS + 1
+RECORD_MARGIN = 0.04
+EDGE_MARGIN_NS = 2
 
 
-def whole_frequency(runner, fine, coarse, vdd, temp):
-    """Frequency of the whole circuit in Hz, started as in the osc bench."""
-    body = f"""Vdd vdd 0 {{vdd}}
+def record_ns(period):
+    """Record length in ns that holds RECORD_PERIODS of a period up to RECORD_MARGIN longer."""
+    return math.ceil(round(RECORD_PERIODS * period * (1 + RECORD_MARGIN) * 1e9, 3)) + EDGE_MARGIN_NS
+
+
+def whole_deck(fine, coarse, stop_ns):
+    """The whole circuit started as in the osc bench."""
+    return f"""Vdd vdd 0 {{vdd}}
 Vpd pd 0 0
 {pin_sources(fine, coarse)}
 Xdut vdd 0 pd {CODES} {TRIMS} clk hagro
@@ -113,7 +126,7 @@ Cclk clk 0 50f
 .ic v(xdut.xhc.q)={{vdd}} v(xdut.xhc.qb)=0 v(xdut.x1)={{vdd}} v(xdut.x2)={{vdd}}
 * KLU in place of Sparse 1.3 halves the run time
 .option klu
-.tran 0.5n {WHOLE_STOP_NS}n
+.tran 0.5n {stop_ns}n
 .control
 save clk
 run
@@ -121,9 +134,27 @@ set wr_singlescale
 set wr_vecnames
 wrdata STEM.txt v(clk)
 .endc"""
-    stem, _ = runner.run("whole", body, vdd, temp)
+
+
+def whole_frequency(runner, fine, coarse, vdd, temp, expected_hz):
+    """Frequency of the whole circuit in Hz, over a record sized for expected_hz.
+
+    A circuit slower than the margin allows is run once more, over a record sized from the
+    edges that the first run found.
+    """
+    stop_ns = record_ns(1 / expected_hz)
+    stem, _ = runner.run("whole", whole_deck(fine, coarse, stop_ns), vdd, temp)
     table = runner.table(stem, ["v(clk)"])
-    return waveform.frequency(table["time"], table["v(clk)"], vdd / 2, skip=SKIPPED_PERIODS, minimum=3)
+    edges = waveform.crossings(table["time"], table["v(clk)"], vdd / 2, "rise")
+    if len(edges) < SKIPPED_PERIODS + MEASURED_PERIODS + 1:
+        period = float(np.mean(np.diff(edges))) if len(edges) >= 2 else 2 / expected_hz
+        stop_ns = max(record_ns(period), 2 * stop_ns)
+        print(f"{stem}: {len(edges)} rising edges in {table['time'][-1] * 1e9:.0f} ns, "
+              f"run again over {stop_ns} ns")
+        stem, _ = runner.run("whole", whole_deck(fine, coarse, stop_ns), vdd, temp)
+        table = runner.table(stem, ["v(clk)"])
+    return waveform.frequency(table["time"], table["v(clk)"], vdd / 2, skip=SKIPPED_PERIODS,
+                              minimum=MEASURED_PERIODS)
 
 
 # DAC ALONE

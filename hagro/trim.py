@@ -10,55 +10,90 @@ TRIM_TEMP = 27
 MID_CODE = 128
 GRID = [(-40, 1.62), (-40, 1.98), (27, 1.62), (27, 1.8), (27, 1.98), (125, 1.62), (125, 1.98)]
 CONFIRM_RUNS = 4
+# A neighbour predicted this much farther from the target than the best measured code is not
+# run on the whole circuit. Predictions from the core were within 0.03% of the whole circuit.
+PREDICTION_MARGIN = 0.0015
+FINE_SPAN = 0.06  # expected fine range on either side, for the record length
+
+
+def coarse_search(runner):
+    """Core-only ramp search at 1.8 V and 27 C, fine code at mid scale.
+
+    Returns the seed code, the core half periods measured on the way and V_C.
+    """
+    vref = sim.dac_output(runner, MID_CODE, TRIM_VDD, TRIM_TEMP)
+    code, halves = sim.ramp_search(runner, vref, TRIM_VDD, TRIM_TEMP, 0.5 / TARGET_HZ)
+    return code, halves, vref
 
 
 def coarse_seed(runner):
-    """Coarse code from the core-only ramp search at 1.8 V and 27 C, fine code at mid scale."""
-    vref = sim.dac_output(runner, MID_CODE, TRIM_VDD, TRIM_TEMP)
-    code, _ = sim.ramp_search(runner, vref, TRIM_VDD, TRIM_TEMP, 0.5 / TARGET_HZ)
+    """Coarse code from the core-only ramp search."""
+    code, _, _ = coarse_search(runner)
     return code
 
 
-def confirm(runner, seed):
-    """Whole-circuit frequencies around the seed, walking towards the target.
+def predict(halves, code, offset):
+    """Whole-circuit frequency at code, from its core half period and the whole circuit's
+    offset from the core in half period."""
+    return 0.5 / (halves[code] + offset)
 
-    Returns the code closest to the target and every frequency measured on the way.
+
+def confirm(runner, seed, halves, vref):
+    """Whole-circuit frequencies from the seed towards the target.
+
+    The neighbours of the best code measured so far are predicted from their core half periods.
+    One that is not clearly farther from the target than that code is run on the whole circuit
+    next. Returns the code closest to the target and every frequency measured on the whole
+    circuit.
     """
-    measured = {seed: sim.whole_frequency(runner, MID_CODE, seed, TRIM_VDD, TRIM_TEMP)}
-    direction = 1 if measured[seed] > TARGET_HZ else -1
+    def distance(freq):
+        return abs(freq - TARGET_HZ)
+
+    measured = {}
     code = seed
-    while len(measured) < CONFIRM_RUNS and 0 <= code + direction <= 127:
-        code += direction
-        measured[code] = sim.whole_frequency(runner, MID_CODE, code, TRIM_VDD, TRIM_TEMP)
-        if (measured[code] > TARGET_HZ) != (direction > 0):
+    while len(measured) < CONFIRM_RUNS:
+        measured[code] = sim.whole_frequency(runner, MID_CODE, code, TRIM_VDD, TRIM_TEMP,
+                                             0.5 / halves[code])
+        best = min(measured, key=lambda each: distance(measured[each]))
+        offset = 0.5 / measured[best] - halves[best]
+        close = {}
+        for neighbour in (best - 1, best + 1):
+            if not 0 <= neighbour <= 127 or neighbour in measured:
+                continue
+            if neighbour not in halves:
+                halves[neighbour] = sim.core_half_period(runner, neighbour, vref, TRIM_VDD, TRIM_TEMP)
+            predicted = predict(halves, neighbour, offset)
+            if distance(predicted) < distance(measured[best]) + PREDICTION_MARGIN * TARGET_HZ:
+                close[neighbour] = predicted
+        if not close:
             break
-    best = min(measured, key=lambda each: abs(measured[each] - TARGET_HZ))
+        code = min(close, key=lambda each: distance(close[each]))
+    best = min(measured, key=lambda each: distance(measured[each]))
     return best, measured
 
 
 def main():
     try:
         runner = sim.Runner()
-        seed = coarse_seed(runner)
-        coarse, confirmed = confirm(runner, seed)
+        seed, halves, vref = coarse_search(runner)
+        coarse, confirmed = confirm(runner, seed, halves, vref)
         print(f"coarse code {coarse}, seeded at {seed} by the core ramp search; "
               + ", ".join(f"code {code}: {freq / 1e6:.4f} MHz" for code, freq in sorted(confirmed.items())))
 
-        # fine range at the corner
-        vdd, temp = runner.vdd, runner.temp
-        grid = {(TRIM_TEMP, TRIM_VDD): confirmed[coarse]}
-        low = sim.whole_frequency(runner, 0, coarse, vdd, temp)
-        high = sim.whole_frequency(runner, 255, coarse, vdd, temp)
-        if (temp, vdd) not in grid:
-            grid[(temp, vdd)] = sim.whole_frequency(runner, MID_CODE, coarse, vdd, temp)
-        mid = grid[(temp, vdd)]
-
         # drift at fixed codes
-        for point in GRID:
+        vdd, temp = runner.vdd, runner.temp
+        trimmed = confirmed[coarse]
+        grid = {(TRIM_TEMP, TRIM_VDD): trimmed}
+        for point in GRID + [(temp, vdd)]:
             if point not in grid:
-                grid[point] = sim.whole_frequency(runner, MID_CODE, coarse, point[1], point[0])
-        drift = waveform.peak_to_peak_pct([grid[point] for point in GRID], grid[(TRIM_TEMP, TRIM_VDD)])
+                grid[point] = sim.whole_frequency(runner, MID_CODE, coarse, point[1], point[0], trimmed)
+        drift = waveform.peak_to_peak_pct([grid[point] for point in GRID], trimmed)
         print("grid " + ", ".join(f"{point[0]} C {point[1]} V: {grid[point] / 1e6:.4f} MHz" for point in GRID))
+
+        # fine range at the corner
+        mid = grid[(temp, vdd)]
+        low = sim.whole_frequency(runner, 0, coarse, vdd, temp, mid * (1 - FINE_SPAN))
+        high = sim.whole_frequency(runner, 255, coarse, vdd, temp, mid * (1 + FINE_SPAN))
     except (SimulationError, WaveformError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
