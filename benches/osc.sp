@@ -8,7 +8,7 @@ Rpd pd_src pd 1k
 Vhi hi 0 {vdd}
 Vlo lo 0 0
 
-* fine code 128, coarse code 37
+* fine code 128, coarse code 44, the trim at tt
 Rc0 lo c0 1k
 Rc1 lo c1 1k
 Rc2 lo c2 1k
@@ -17,10 +17,10 @@ Rc4 lo c4 1k
 Rc5 lo c5 1k
 Rc6 lo c6 1k
 Rc7 hi c7 1k
-Rt0 hi t0 1k
+Rt0 lo t0 1k
 Rt1 lo t1 1k
 Rt2 hi t2 1k
-Rt3 lo t3 1k
+Rt3 hi t3 1k
 Rt4 lo t4 1k
 Rt5 hi t5 1k
 Rt6 lo t6 1k
