@@ -3,7 +3,7 @@ Crossed corners
 
 The locked corners pair the slow process with a low supply, the cold end and high resistors
 and capacitors, and the fast process with the opposite of each. A block that fails only where
-these cross would not show there. We therefore ran each block's shortest bench once at nine
+these cross would not show there. Each block's shortest bench was therefore run once at nine
 crossed corners, on the circuits, benches and configurations of commit 887269f. The comparator
 and the half-cells are simulated from their extracted layouts (Magic, capacitance only), and
 the bias, DAC and trim bank from their schematics. No circuit, limit or bench was changed.
@@ -234,13 +234,14 @@ A smaller pole capacitor alone does not close this. With XC1A and XC1B cut from 
 (delay 3.85 ns), because the MIM is less than half of the node's capacitance. The rest is
 device and wiring capacitance on OUT1A and OUT1B, about 40 fF of it wiring.
 
-We propose that the comparator rework, already pending for the stages after the pole, also
-takes ss_hot and ff_passives_high into the comparator's own configuration as corners, so that
-its row is held where it is worst. The rework has to size the pole node for resistors and
-capacitors high at 125 C. A lag of 1.7 ns there needs the node's RC about 30% below today's,
-taken from the devices and wiring on the node as well as from the MIM. The noise bandwidth then
-rises by the same factor, about 1.45, which the jitter budget (architecture, Comparator noise
-and the jitter estimate) must carry.
+Since this run, ss_hot and ff_passives_high are corners of the comparator's own
+configuration, so that its row is held where it is worst, and the row stays in the pending
+list. Closing it there needs the pole node sized for resistors and capacitors high at 125 C.
+A lag of 1.7 ns there needs the node's RC about 30% below that of this commit, taken from the
+devices and wiring on the node as well as from the MIM. The noise bandwidth then rises by the
+same factor, about 1.45, which the jitter budget (architecture, Comparator noise and the
+jitter estimate) must carry. The pole capacitors were later made 10 by 8 um for the first
+stage's noise, which lengthens the lag (design review, R-3).
 
 **DAC sweep at ff and -40 C (bench).** The row is met, but the run took 1,543 CPU seconds
 against 51 to 67 at the other ss and ff crossings. That is above the 20 minutes allowed to one

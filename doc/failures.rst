@@ -166,7 +166,7 @@ Whole circuit
 
 - **Numerical period error.** At ngspice's default reltol of 1e-3 the whole circuit ran
   0.8% fast, with 0.6% of scatter from period to period. Every bench now runs at
-  reltol = 1e-4, where the scatter is about 0.01%.
+  reltol = 1e-4, where the scatter is about 0.01% apart from single short periods (below).
 - **Device bypass.** With ngspice's device bypass on in every run, the trim bench's drift
   grid at ff, 1.62 V and -40 C gave 14.74 MHz, with periods still falling from 70.6 to
   65.8 ns at 450 ns. Run again without bypass, the same deck gave 15.73 MHz, with
@@ -196,3 +196,50 @@ Whole circuit
   comparators' kickback moved V_C from period to period over a 140 ns time constant, and the
   noise-free run's period spread was 2.19 ps rms at tt. Fed through 1 kohm, as the core ramp
   benches are, the floor is 0.52 ps.
+- **Single short periods.** At tt and fast_hot a single period now and then comes out
+  0.05 to 0.14% short, anywhere in a record, and which periods do so changes with the
+  matrix solver and with the step sequence. None were seen at slow_cold's own supply and
+  temperature. They set the wakeup figure at tt and fast_hot: the same waveform judged with
+  its record cut at 2.8 to 3.6 us gave 0.05 to 0.10% at tt and 0.05 to 0.09% at fast_hot.
+  A frequency from three or four periods moves by up to about 0.07% for the same reason.
+  No fix, because every such figure is far inside its limit, but a change of a bench is
+  judged against this scatter.
+
+Run time
+--------
+
+These were met on the schematics of the first cut, before the blocks were drawn.
+
+- **Benches past the 30-minute limit.** On a shared 2.0 GHz machine the trim bench at tt
+  stopped at 30 minutes after 8 of its 10 whole-circuit runs (1,625 CPU seconds), and the
+  wakeup bench at tt stopped there too. Given more time they took 1,973 and 1,452 CPU
+  seconds, and trim at fast_hot took 2,308 s over 39 minutes. A whole-circuit run spent
+  98 of its 232 s in Sparse 1.3 factoring and solving the matrix. The whole-circuit decks
+  now use KLU (111 s for the same run), the trim bench confirms its seed with one
+  whole-circuit run where the core predicts both neighbours clearly farther from 16 MHz,
+  and every whole-circuit record ends soon after the last edge that it needs.
+- **Larger maximum step.** The transient's maximum step is its tstep of 0.5 ns. With a
+  maximum step of 1 ns the whole circuit at tt ran 0.07% slow, and with 2 ns 0.13% slow,
+  for 26% and 13% less time. Gear integration ran 0.03% slow and took 23% longer. The
+  step stays at 0.5 ns with trapezoidal integration.
+- **Conditional parts in the start-up deck.** ``.if`` blocks that would have kept the whole
+  circuit out of the 10 ms ramp stopped ngspice while it read the kit: any ``.if`` in a
+  deck that includes the kit gave undefined kit parameters (``rrdl``, ``crdlm2`` and
+  more). The whole circuit stays in the slow-ramp run, at zero supply.
+- **KLU in the DAC sweep.** With KLU and reltol = 1e-6, the DAC bench's DC points failed
+  Newton and gmin stepping, most of them source stepping too, and ngspice fell back to a
+  transient operating point for each. The sweep at slow_cold had not finished after
+  9 minutes, against 87 s with Sparse 1.3. The DAC bench keeps Sparse 1.3. So does the
+  coarse bench, where KLU saved only 14% and moved single discharges by up to 42 ps, which
+  its step figure would carry, and the jitter bench, whose ``.noise`` KLU breaks.
+
+Planted faults
+--------------
+
+- **Layout fault patch out of date.** The half-cells' planted layout fault was written
+  against the layout script before the middle-node straps gained their rule for short
+  segments (see Half-cell layout). After that change its hunk no longer applied, and the
+  faults check of the half-cells' configuration failed in CI with a patch error, before
+  LVS could judge the fault. The patch was taken again against the current script, with the
+  same slip (R1A's right-hand strap on R2B). Any edit of a layout script near a patched line
+  now means taking its fault patch again.
