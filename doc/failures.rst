@@ -93,6 +93,15 @@ Comparator designed for noise
   OUT3's swing instead of near its top. The extracted delay is now 3.44, 3.85 and 2.94 ns. It
   is still above the 3.2 ns of the comparator's own row at tt and slow_cold (second
   attempt, in ``signoff/pending``).
+- **First stage's noise over its bandwidth at ff and 125 C.** With the calibrated factor of
+  1.40 on the first stage's bandwidth, the extracted comparator with pole capacitors of 8 by
+  8 um put the first stage's share at ff and 125 C above its budget of 8e-9 V^2 (89.4 uV
+  rms), though the jitter row itself was met. The pole capacitors are now 10 by 8 um, which
+  gave 87.6 uV there at the same factor. The larger plate lengthens the pole's lag and with
+  it the comparator's delay (Comparator layout). The calibration run again on the 10 by 8 um
+  design measured a first-stage factor of 1.49, and at that factor the share at ff and 125 C
+  is 90.4 uV (8.2e-9 V^2), 2% above the budget; a factor measured from about 50 periods
+  scatters by some 20% (design review, Jitter calibration).
 - **Trim floor after the rework (R-8).** The longer loop and the wider input pair moved the
   trim at tt from code 36 to code 15 with the timing resistor unchanged, so slow_cold could
   not reach 16 MHz. The timing resistor went from 22.0 to 15.9 kohm in two steps (see the

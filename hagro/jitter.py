@@ -6,7 +6,7 @@ from hagro.waveform import WaveformError
 
 # Bandwidth factors from the seeded transient-noise run of the core (design review, jitter
 # calibration). They are never below 1.
-FIRST_FACTOR = 1.40
+FIRST_FACTOR = 1.49
 SECOND_FACTOR = 1.0
 
 FIRST_OUTPUT = ("xcmp.out1a", "xcmp.out1b")
