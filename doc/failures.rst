@@ -34,7 +34,8 @@ Half-cell layout
   X with its wiring, and a loop of 3.5 to 4.5 ns at 1.8 V and 27 C) and both blocks
   extracted, the core ramp search at ss, resistors and capacitors high, found code 1, below
   the floor of 4. Each segment is now 33.5 um long (15.9 kohm a cell at tt), which puts the
-  search at codes 45, 8 and 113 at tt, slow_cold and fast_hot. The half-cell bench gives
+  search at codes 45, 8 and 113 at tt, slow_cold and fast_hot, and at 44, 8 and 111 once the
+  comparator's pole capacitors grew to 10 by 8 um. The half-cell bench gives
   17.98, 22.32 and 14.01 ns from the phase edge to 0.35 VDD with the bank at code 0.
 - **Middle nodes on the VSS strap.** Below about 41 um the straps joining each cell's two
   segments, drawn inside the pads, landed on the metal 2 VSS strap beside the logic row, and
@@ -90,8 +91,10 @@ Comparator designed for noise
   crossing REF to OUT at tt, slow_cold and fast_hot, against 2.82, 3.07 and 2.66 ns on the
   schematic (see Comparator layout). The output stage's tail now has six units (28 uA), and
   XM4 is nfet_01v8_lvt w = 4, l = 0.15 against a one-unit pull-up, so that it switches low in
-  OUT3's swing instead of near its top. The extracted delay is now 3.44, 3.85 and 2.94 ns. It
-  is still above the 3.2 ns of the comparator's own row at tt and slow_cold (second
+  OUT3's swing instead of near its top. The extracted delay then was 3.44, 3.85 and 2.94 ns,
+  and with the pole capacitors later grown to 10 by 8 um it is 3.64, 4.11 and 3.08 ns, and
+  4.50 and 4.18 ns at ss_hot and ff_passives_high (CI run of commit 7aeaddb). It is still
+  above the 3.2 ns of the comparator's own row at four of those five corners (second
   attempt, in ``signoff/pending``).
 - **First stage's noise over its bandwidth at ff and 125 C.** With the calibrated factor of
   1.40 on the first stage's bandwidth, the extracted comparator with pole capacitors of 8 by
@@ -217,7 +220,8 @@ Whole circuit
 Run time
 --------
 
-These were met on the schematics of the first cut, before the blocks were drawn.
+The first four were met on the schematics of the first cut, before the blocks were drawn,
+the last with both blocks extracted.
 
 - **Benches past the 30-minute limit.** On a shared 2.0 GHz machine the trim bench at tt
   stopped at 30 minutes after 8 of its 10 whole-circuit runs (1,625 CPU seconds), and the
@@ -241,6 +245,19 @@ These were met on the schematics of the first cut, before the blocks were drawn.
   9 minutes, against 87 s with Sparse 1.3. The DAC bench keeps Sparse 1.3. So does the
   coarse bench, where KLU saved only 14% and moved single discharges by up to 42 ps, which
   its step figure would carry, and the jitter bench, whose ``.noise`` KLU breaks.
+- **CPU time after the blocks were drawn.** The sign-off's benches took about 7,700 CPU
+  seconds on the first cut's schematics after the cuts above. With the reworked comparator
+  and both blocks extracted, the CI run of commit 7aeaddb took 10,519 CPU seconds, against
+  the 8,000 allowed. Two causes were measured. The DAC's transmission-gate tree, 1,020 devices
+  that are static while CODE is fixed, carries about four fifths of every whole-circuit
+  run: a copy of the osc deck at tt took 33 CPU seconds with the DAC replaced by a divider,
+  against 157 s as the bench runs it. And
+  Magic extracts every finger as a device, 110 in the comparator against the schematic's 27,
+  which took the coarse bench from 76 to 190 s a run. The specification names the
+  transmission-gate tree, so the tree stays. A maximum step of 2 ns, tried on the coarse,
+  wakeup and start-up decks, saved 11 to 25% but moved single discharges by up to 36 ps and
+  the start-up figure from 462 to 570 ns at tt, and was not taken. Not yet fixed; listed in
+  ``signoff/pending`` (cpu_budget).
 
 Planted faults
 --------------

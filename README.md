@@ -42,128 +42,291 @@ A seven-bit MIM bank trims the frequency once per part, and CODE[7:0] tunes it b
 
 ## Results
 
-Each figure below is from `signoff sim signoff/hagro.toml BENCH --corner CORNER`, run one bench
-and one corner at a time on 2026-12-20, with the first cut's circuits, benches and
-configuration: the decks that `signoff run` runs in CI, which gave the same figures in its
-`build/signoff/hagro/spec/values.csv`. All are simulations of the schematics with estimated
-wire loads. None is from a layout or from the model. The half-cells' schematic has changed
-since: its timing resistor is the kit's fixed-width model with segments of 42.5 um, and its
-wire loads are gone (see Layout). The rows below have not been rerun on it. After the change
-the trim bench's coarse search found code 14 at slow_cold (16.03 MHz) and 108 at fast_hot
-(15.96 MHz), against 6 and 90 on the first cut. Both runs then stopped at the 30-minute limit
-for one run, on a machine shared with other runs, before their fine codes and drift grid.
-Corners: tt is tt, 1.8 V, 27 C; slow_cold is ss, 1.62 V, -40 C, R and C high; fast_hot is ff, 1.98 V, 125 C,
-R and C low. The specification runs coarse_step and vc_monotonic over mismatch samples at tt,
-and the figure there is the worst sample; the project's rows coarse_step_corners and
-vc_monotonic_corners hold the same benches to the same limits at the nominal process of the
-other two corners.
+Every figure below is from the `.ci/run` of commit 7aeaddb on a clean clone, with an empty
+HOME and two cores (taskset), on 2026-12-20 (build/signoff/NAME/spec/values.csv of each
+configuration), except the jitter row: that run's jitter bench still used the first-stage
+factor of 1.40 from the first calibration, and the row below comes from
+`signoff sim signoff/hagro.toml jitter --corner CORNER` on commit 3203941, which sets the
+factor measured on this design, 1.49 (Jitter estimate and its calibration). Commit 3203941
+changes nothing else that a bench reads; the CI run's jitter figures at 1.40 are in the row
+below it.
+
+View: the comparator and the half-cells are simulated from their extracted layouts (Magic,
+capacitance only), and the bias, the DAC and the trim bank from their schematics, in every
+bench of `signoff/hagro.toml`. signoff's values file writes "schematic" in its netlist column
+for these benches, and its notes name the bias, the DAC and the trim bank as the blocks
+simulated from their SPICE netlists with no layout extracted. None of these figures comes from the model, which is not
+built. Corners: tt is tt, 1.8 V, 27 C; slow_cold is ss, 1.62 V, -40 C, R and C high; fast_hot
+is ff, 1.98 V, 125 C, R and C low. The specification runs coarse_step and vc_monotonic over
+mismatch samples at tt, and the figure there is the worst sample; the project's rows
+coarse_step_corners and vc_monotonic_corners hold the same benches to the same limits at the
+nominal process of the other two corners.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| frequency_typical | 15.2 to 16.8 MHz, tt only | 15.824 | | | met |
-| frequency_every_corner | 10 to 24 MHz | 15.824 | 11.639 | 22.168 | met |
-| in_range_low | at most 16 MHz | 15.013 | 14.758 | 15.013 | met |
-| in_range_high | at least 16 MHz | 16.926 | 16.718 | 16.882 | met |
-| coarse_step (tt), coarse_step_corners | at most 2%; 10 samples at tt | 1.435 | 1.279 | 1.224 | met |
-| fine_range_down | at least 5% | 5.869 | 6.126 | 5.724 | met |
-| fine_range_up | at least 5% | 6.125 | 6.341 | 6.012 | met |
+| frequency_typical | 15.2 to 16.8 MHz, tt only | 15.998 | | | met |
+| frequency_every_corner | 10 to 24 MHz | 15.998 | 12.142 | 21.592 | met |
+| in_range_low | at most 16 MHz | 15.126 | 14.902 | 15.064 | met |
+| in_range_high | at least 16 MHz | 16.900 | 16.716 | 16.706 | met |
+| coarse_step (tt), coarse_step_corners | at most 2%; 10 samples at tt | 0.905 | 0.941 | 0.872 | met |
+| fine_range_down | at least 5% | 5.439 | 5.654 | 5.057 | met |
+| fine_range_up | at least 5% | 5.648 | 5.828 | 5.296 | met |
 | vc_monotonic (tt), vc_monotonic_corners | 0 steps; 5 samples at tt | 0 | 0 | 0 | met |
-| drift | at most 4% peak to peak | 2.335 | 2.602 | 2.120 | met |
-| jitter, -40 / 27 / 125 C | at most 10 ps rms | 3.29 / 4.01 / 21.47 | 3.71 / 4.37 / 6.60 | 2.98 / 12.20 / 41.76 | missed at tt 125 C and fast_hot 27 and 125 C, pending |
-| wakeup | at most 0.5% | 0.098 | 0.029 | 0.095 | met |
-| bias_startup | at most 1000 ns | 852 | 309 | 423 | met |
-| running_current | at most 500 uA, tt only | 289.4 | | | met |
-| power_down_current | at most 5 uA | 0.0041 | 0.0022 | 1.09 | met |
+| drift | at most 4% peak to peak | 1.704 | 2.448 | 1.169 | met |
+| jitter, -40 / 27 / 125 C, factor 1.49 | at most 10 ps rms | 4.57 / 5.43 / 6.57 | 5.02 / 5.94 / 7.26 | 4.22 / 5.02 / 6.18 | met |
+| (jitter at factor 1.40, the CI run) | | 4.50 / 5.35 / 6.46 | 4.95 / 5.86 / 7.16 | 4.15 / 4.94 / 6.07 | |
+| wakeup | at most 0.5% | 0.012 | 0.022 | 0.018 | met |
+| bias_startup | at most 1000 ns | 461.6 | 567.2 | 308.3 | met |
+| running_current | at most 500 uA, tt only | 466.1 | | | met |
+| power_down_current | at most 5 uA | 0.0039 | 0.0022 | 1.006 | met |
 | model_agreement | at most 1% | | | | no bench: the model is not built, pending |
 | model_code_step | at most 600 ppm | | | | no bench: the model is not built, pending |
 
 The jitter stretch row (5 ps) is missed wherever jitter exceeds 5 ps; it gates nothing. The
 logic's rows (modulator bench and reset, flow violations and slacks) have no design yet and
-stand in `signoff/pending`. The coarse codes found by the trim bench are 36 at tt, 6 at
-slow_cold and 90 at fast_hot; at mid fine code they give 15.949, 15.721 and 15.925 MHz. The
-jitter figure is an estimate from `.noise` at the comparator's trip point and the ramp slope,
-not a transient noise run.
+stand in `signoff/pending`. The trim bench's coarse codes are 44 at tt, 8 at slow_cold and 111
+at fast_hot (separate `signoff sim` runs on the same circuits and benches, which printed the
+figures above too), where mid fine code gives 15.996, 15.795 and 15.866 MHz at each corner's
+own supply and temperature; the osc, wakeup, pd and startup benches run at code 44, the
+trim at tt. The jitter estimate's shares, at the worst point of each corner (125 C), are:
+
+| corner, 125 C | first stage, uV rms | second stage, uV rms | first pole, MHz | second pole, MHz | slope, mV/ns |
+|---|---|---|---|---|---|
+| tt | 88.1 | 40.9 | 67.8 | 244.8 | 25.18 |
+| slow_cold | 87.5 | 42.3 | 56.4 | 211.0 | 23.48 |
+| fast_hot | 90.4 | 44.7 | 82.9 | 301.5 | 26.84 |
+
+The first stage's budget is about 8e-9 V^2 (89.4 uV) and the second stage's 45 uV. At
+fast_hot and 125 C the first stage's share is 90.4 uV, 8.2e-9 V^2, 2% above it at the factor
+of 1.49; it was 87.6 uV at 1.40.
+
+The drawn blocks' own configurations, from the same CI run:
+
+| configuration, row | limit | tt | slow_cold | fast_hot | ss_hot | ff_passives_high | status |
+|---|---|---|---|---|---|---|---|
+| hagro_comparator, trip_delay | 1.7 to 3.2 ns | 3.645 | 4.105 | 3.075 | 4.496 | 4.181 | missed at four corners, pending (second attempt) |
+| hagro_halfcells, discharge_in_trim_range, cell 1 / cell 2, at 1.8 V and 27 C | 13.0 to 25.3 ns | 17.997 / 17.981 | 22.340 / 22.323 | 14.028 / 14.015 | | | met |
+
+Both configurations passed DRC (KLayout and Magic) and LVS (Netgen: 27 devices and 7 ports
+of the comparator match) in that run. The half-cells' configuration ends SIGNOFF PASS, with
+its planted layout fault caught by LVS; the comparator's ends SIGNOFF OPEN on its delay row.
+
+## Comparator
+
+Each half-cell has its own comparator, one drawn cell for both, fed from the shared bias. It
+is feed-forward from IN to OUT, with no loop in the decision path (design review, R-4):
+
+- First stage: a PMOS pair of pfet_01v8_lvt, w = 144 um, l = 0.5 um (12 fingers each), on a
+  113 uA tail, with high_po loads of 7.8 kohm (gain near 4.8) and a MIM of 10 by 8 um on each
+  output. The pole there, near 70 MHz at tt, bounds the noise bandwidth of the pair and of the
+  timing node, and lags the ramp by about 2.1 ns.
+- Second stage: a pfet_01v8_lvt pair, w = 64 um, l = 0.5 um, on 38 uA, with 18 kohm loads
+  (gain near 4) and a pole of its own near 260 MHz at tt, so that its own noise has a defined
+  bandwidth.
+- Output stage: a small pair on 28 uA into an nfet_01v8_lvt mirror. Its output OUT3 is the
+  only high-gain node, behind both stages' gain, and switches a strong NMOS against a one-unit
+  pull-up, followed by the inverter that drives the latch.
+- Bias detect: while the bias is off, OUT3 is held low and OUT4 high, so OUT stays low.
+
+By the currents noted beside their tail devices, the two comparators take about 370 uA of the
+466 uA that the whole circuit draws at tt (Results). The sizes and the reason for each are
+beside the devices in `spice/hagro_comparator.spice`.
+
+## Jitter estimate and its calibration
+
+The jitter bench (`hagro/jitter.py`) trims the core as the trim bench does, holds comparator 1
+at its DC trip point with a current into X1, and runs `.noise` with a source in series with the
+comparator's input, so that every noise figure is referred to the timing node. Each stage's
+share is integrated from 100 kHz to its own noise bandwidth: the first stage's pole, found
+from the stage's own gain, times a factor of 1.49, and the second stage's pole times 1.0. V_C's
+noise, from the DAC and its decap, is counted once. The rms voltage at the trip, divided by
+the ramp's slope and taken for the two trips of a period, is printed as an estimate of the
+period jitter, with each stage's share, at -40, 27 and 125 C at each corner.
+
+`make jitter-transient` (`hagro/noise_transient.py`) measures the two factors. It runs the
+core with seeded trrandom sources (seed 7, 50 ps step, 3.6 us, at least 48 periods after the
+first two) at tt, 27 C and at slow_cold, 125 C, the worst point of the estimate: each stage's
+density from the same `.noise`, placed at that stage's input (the second stage's behind the
+pole), and 4kT/R at each timing node, one source at a time and all together, with one
+noise-free run for the floor. A stage's factor is the noise bandwidth that its measured
+per-trip noise implies (its variance over the injected density) over that stage's pole. The
+bench takes the largest factor measured, and never less than 1. The figures of the run are in
+the design review (Jitter calibration).
+
+## Loop delay
+
+`make loop-delay VIEW=extracted` (`hagro/loop_delay.py`) runs the core with the extracted
+comparator and half-cells at each corner's trimmed coarse code and mid fine code, over the
+trim bench's supply and temperature grid, and splits one trip of cell 1 into the pole (X1
+crossing V_C to the first stage's outputs crossing), the comparator after the pole (to TRIP1
+at mid-supply) and the gates (to cell 2's enable phase at mid-supply). The loop outside the
+pole is the sum of the last two. Figures in ns, from that run on the circuits of commit fd3776c, which are those of the
+results above:
+
+| corner | C | V | pole | comparator after the pole | gates | outside the pole |
+|---|---|---|---|---|---|---|
+| tt | -40 | 1.62 | 2.005 | 1.542 | 0.670 | 2.211 |
+| tt | -40 | 1.98 | 1.962 | 1.395 | 0.434 | 1.829 |
+| tt | 27 | 1.62 | 2.148 | 1.562 | 0.651 | 2.213 |
+| tt | 27 | 1.8 | 2.143 | 1.497 | 0.528 | 2.025 |
+| tt | 27 | 1.98 | 2.140 | 1.448 | 0.450 | 1.898 |
+| tt | 125 | 1.62 | 2.359 | 1.540 | 0.644 | 2.184 |
+| tt | 125 | 1.98 | 2.562 | 1.366 | 0.474 | 1.840 |
+| slow_cold | -40 | 1.62 | 2.371 | 1.704 | 0.805 | 2.509 |
+| slow_cold | -40 | 1.98 | 2.306 | 1.544 | 0.501 | 2.044 |
+| slow_cold | 27 | 1.62 | 2.496 | 1.722 | 0.777 | 2.499 |
+| slow_cold | 27 | 1.8 | 2.473 | 1.641 | 0.617 | 2.259 |
+| slow_cold | 27 | 1.98 | 2.452 | 1.580 | 0.520 | 2.099 |
+| slow_cold | 125 | 1.62 | 2.814 | 1.764 | 0.757 | 2.521 |
+| slow_cold | 125 | 1.98 | 2.932 | 1.603 | 0.545 | 2.148 |
+| fast_hot | -40 | 1.62 | 1.651 | 1.341 | 0.563 | 1.904 |
+| fast_hot | -40 | 1.98 | 1.627 | 1.220 | 0.383 | 1.603 |
+| fast_hot | 27 | 1.62 | 1.844 | 1.356 | 0.550 | 1.906 |
+| fast_hot | 27 | 1.8 | 1.860 | 1.308 | 0.454 | 1.762 |
+| fast_hot | 27 | 1.98 | 1.875 | 1.266 | 0.394 | 1.660 |
+| fast_hot | 125 | 1.62 | 1.856 | 1.278 | 0.557 | 1.835 |
+| fast_hot | 125 | 1.98 | 2.144 | 1.130 | 0.418 | 1.549 |
+
+Outside the pole: tt (coarse code 44) 1.829 to 2.213 ns, a swing of 0.384 ns; slow_cold (code 7)
+2.044 to 2.521 ns, 0.477 ns; fast_hot (code 111) 1.549 to 1.906 ns, 0.357 ns.
+
+The budget of the loop outside the pole (1.5 ns at tt, 2.0 ns at slow_cold, a swing of at
+most 0.35 ns at one process) is missed: 2.03 and 2.26 ns at 1.8 V and 27 C, and swings of
+0.38, 0.48 and 0.36 ns at tt, slow_cold and fast_hot. The comparator after the pole takes 1.3
+to 1.8 ns of it, on its extracted wiring (design review, R-6). The drift row, which this
+budget serves, is met at every corner (Results).
+
+## Crossed corners
+
+Each block's shortest bench was run once at nine crossed corners (ss hot, ff cold, ff at
+1.62 V and 125 C, passives against transistors, sf and fs), outside CI. The table, with its
+figures, verdicts and CPU seconds, is in `doc/crossed_corners.rst`. Every row was met there
+except the comparator's delay, and the DAC's sweep at ff and -40 C took 1,543 CPU seconds.
+ss_hot and ff_passives_high are now corners of the comparator's own configuration.
 
 ## Tools
 
 The project needs these on the machine:
 
-- `signoff`, the project's sign-off command (`signoff help`). It runs the benches of
-  `signoff/hagro.toml` at every corner and holds each figure to its limit. Its last line is
-  the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
-  that failed is listed in `signoff/pending`.
+- `signoff`, the project's sign-off command (`signoff help`). It runs the benches of each
+  configuration in `signoff/` at every corner and holds each figure to its limit. Its last
+  line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+  everything that failed is listed in `signoff/pending`.
 - ngspice 45 and the sky130A PDK under `$PDK_ROOT`.
 - Magic 8.3, Netgen 1.5 and KLayout 0.30 for the drawn blocks. Debian 13 has no Magic package,
-  so the machine must bring its own. The layout picture needs KLayout's Python module in
+  so the machine must bring its own. The layout pictures need KLayout's Python module in
   `$PYTHON_EXE`.
 - Python 3.11 or later. The Makefile installs pytest, numpy and matplotlib from PyPI into
   `build/venv`.
 
 ## Commands
 
-The main commands:
+The two commands that do all their own set-up on a fresh machine:
 
-    make osc     # main job: the whole circuit at tt, printing frequency and supply current
+    make osc     # main job: the drawn blocks, then the whole circuit at tt, printing frequency and supply current
     make test    # pytest of the measurement code
-    make layout  # every drawn block from its script into build/layout/CELL.gds
-    make png     # the layout pictures doc/layout_CELL.png
 
-The first two do their own set-up on a fresh machine. The last two need Magic, and KLayout's
-Python module, on the machine (see Tools).
-`make signoff` runs the whole sign-off, which is what `.ci/run` does for every configuration in
-`signoff/`. `make sim BENCH=trim CORNER=slow_cold` runs one bench at one corner while designing.
+And while designing:
+
+    make layout            # every drawn block from its script into build/layout/CELL.gds
+    make png               # the layout pictures doc/layout_CELL.png
+    make sim BENCH=trim CORNER=slow_cold   # one bench at one corner
+    make signoff           # the whole sign-off of signoff/hagro.toml
+    make jitter-transient  # the jitter calibration, outside CI
+    make loop-delay VIEW=extracted         # the loop-delay table, outside CI
+    make crossed           # the crossed corners, outside CI
+
+`.ci/run` runs `make test`, `make layout` and `signoff run` on every configuration in
+`signoff/`, and prints `signoff/pending`.
 
 ## Benches
 
-Every bench runs at tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors
-high) and fast_hot (ff, 1.98 V, 125 C, resistors and capacitors low), with the whole circuit
-or the blocks named below as transistors. Frequency benches start from `.ic` on the latch and
-on X1 and X2, let V_C take its DC value, and drop the first two periods.
+Every bench of `signoff/hagro.toml` runs at tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C,
+resistors and capacitors high) and fast_hot (ff, 1.98 V, 125 C, resistors and capacitors low),
+with the whole circuit or the blocks named below as transistors. The comparator and the
+half-cells are simulated from their extracted layouts (capacitance only), the bias, the DAC
+and the trim bank from their schematics. Frequency benches start from `.ic` on the latch and
+on X1 and X2, let V_C take its DC value, and drop the first two periods. The whole-circuit
+benches use ngspice's KLU solver. Every bench runs at reltol = 1e-4, the DAC's DC sweep at
+1e-6, and device bypass is left off (doc/failures.rst, Whole circuit).
 
 | bench | circuit and method | figures |
 |---|---|---|
-| osc | whole circuit at fine code 128 and coarse code 37, 1 us | freq_mhz, run_current_ua |
+| osc | whole circuit at fine code 128 and coarse code 44 (the trim at tt), 650 ns, at least three periods measured down to 10 MHz | freq_mhz, run_current_ua |
 | pd | whole circuit with PD high, 300 ns transient, average over the last 200 ns | current_ua |
-| wakeup | whole circuit, PD released at 100 ns, 3.5 us; worst period from 2 us on against the mean of the last four | period_error_pct |
+| wakeup | whole circuit at the codes of osc, PD released at 100 ns, record to 3 us, at least eight periods after the first 2 us down to 10 MHz; worst period from 2 us on against the mean of the last four | period_error_pct |
 | startup | bias with both comparators after PD release, and through a 10 ms supply ramp with PD low, 1% settling; whole circuit through a 1 us ramp with PD low, failing unless CLK runs | bias_ns |
-| trim | command: coarse code from a core-only ramp search at 1.8 V and 27 C, confirmed on the whole circuit; fine codes 0, 128 and 255 at the corner; 7-point supply and temperature grid at the trimmed codes | fine_low_mhz, fine_high_mhz, fine_down_pct, fine_up_pct, drift_pkpk_pct |
+| trim | command: coarse code from a core-only ramp search at 1.8 V and 27 C, confirmed on the whole circuit, where a neighbouring code is run too unless the core predicts it at least 0.15% farther from 16 MHz than the best code measured; fine codes 0, 128 and 255 at the corner; 7-point supply and temperature grid at the trimmed codes; each whole-circuit record holds six periods of the expected frequency and 4% more | fine_low_mhz, fine_high_mhz, fine_down_pct, fine_up_pct, drift_pkpk_pct |
 | coarse | bias, one comparator, the half-cells and one trim bank; one discharge of cell 1 per coarse code, V_C from a kit divider; 10 mismatch samples at tt, the nominal process at the other corners | step_max_pct |
 | dac | DAC alone, DC sweep of all 256 codes; 5 mismatch samples at tt, the nominal process at the other corners | nonmonotonic_steps |
-| jitter | command: coarse trim as in trim, then comparator 1 held at its DC trip point by a current into X1, with the half-cell's R and C; the trip point is found with V_C from a source at the DAC's own DC output, and the noise runs with REF from the DAC; `.noise` at the decision node and on V_C, and the ramp slope, at -40, 27 and 125 C. It is an estimate, not a transient noise run | period_estimate_ps |
+| jitter | command: coarse trim as in trim, then the calibrated estimate (Jitter estimate and its calibration) at -40, 27 and 125 C | period_estimate_ps, with each stage's share |
+
+`signoff/hagro_comparator.toml` runs `benches/comparator.sp`: the extracted comparator with
+the bias, IN falling at 20 mV/ns from VDD through 1 kohm, REF near 0.35 VDD from a kit
+divider with its decap, OUT loaded with 10 fF as the latch loads it; the delay from IN
+crossing REF to OUT at mid-supply. It runs at the three corners and
+at ss_hot (ss, 1.62 V, 125 C, resistors and capacitors high) and ff_passives_high (ff, 1.98 V,
+125 C, resistors and capacitors high). `signoff/hagro_halfcells.toml` runs
+`benches/halfcells.sp`: the extracted half-cells at 1.8 V and 27 C with each X loaded by
+176 fF (its comparator's input with wiring, the trim bank at code 0 and the wire), timing each
+cell from its phase edge to a fixed 0.35 VDD.
 
 ## CPU time
 
-CPU seconds of each bench at each corner, as `/usr/bin/time` gave them for the `signoff sim`
-runs that made the results above. Up to eight benches ran at once on the 8-core machine, and a
-bench with samples runs them side by side, so wall times were longer than a bench alone takes.
-Every ngspice run is single-threaded.
+The `.ci/run` that made the results took 10,519 CPU seconds (10,407 user and 112 system,
+from `/usr/bin/time` around it, every child process included) and 5,382 s of wall time on two
+cores, against the architecture's 8,000 CPU seconds for the benches that exist now. The budget
+is missed, and stands in `signoff/pending` (cpu_budget). The `signoff run` of
+`signoff/hagro.toml` took 5,024 s of wall time for its benches and 262 s for its planted fault;
+the two drawn blocks' configurations about a minute each.
 
-| bench | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| osc | 295 | 229 | 352 |
-| pd | 14 | 14 | 11 |
-| wakeup | 808 | 643 | 998 |
-| startup | 316 | 250 | 477 |
-| trim | 1206 | 1163 | 1243 |
-| coarse (10 samples at tt) | 675 | 67 | 67 |
-| dac (5 samples at tt) | 248 | 54 | 39 |
-| jitter (three temperatures) | 142 | 152 | 194 |
+CPU seconds (user and system) of each bench at each corner, from `/usr/bin/time` around
+`signoff sim signoff/hagro.toml BENCH --corner CORNER -j 1` (the jitter runs with -j 3) on the
+same circuits and benches, three to six such runs at a time on the 8-core machine, so each figure may be up to 15% above
+what the same run takes alone (osc took 143, 121 and 186 s of wall time on two cores in the CI
+run). The jitter runs are those at factor 1.49.
+At tt the coarse and dac figures hold their mismatch samples and one nominal run, and at the
+other corners the nominal run alone. Every ngspice run is single-threaded.
 
-The sum is about 9,650 CPU seconds, about 20 minutes on 8 cores if every core stays busy.
-`signoff run` hands the runs to the machine's cores one per run. Its wall time in CI is
-recorded in the design review (DR-10).
+| bench | tt | slow_cold | fast_hot | sum |
+|---|---|---|---|---|
+| osc | 157 | 141 | 185 | 483 |
+| pd | 20 | 19 | 18 | 57 |
+| wakeup | 669 | 566 | 780 | 2,015 |
+| startup | 431 | 381 | 466 | 1,278 |
+| trim | 933 | 1,038 | 1,010 | 2,981 |
+| coarse (10 samples at tt) | 2,027 | 190 | 201 | 2,418 |
+| dac (5 samples at tt) | 389 | 73 | 72 | 534 |
+| jitter (three temperatures) | 324 | 253 | 276 | 853 |
+| sum | | | | 10,619 |
+
+The longest single run is trim at slow_cold, 1,038 CPU seconds (17 minutes). The whole-circuit
+runs carry most of the time, and in them the DAC's transmission-gate tree (1,020 devices,
+static while CODE is fixed) carries most of it: a copy of the osc deck at tt, run once outside
+the project with the DAC replaced by a resistive divider, took 33 CPU seconds against 157 s. The
+specification names the transmission-gate tree, so the tree stays. The coarse bench, which has
+no DAC, went from 76 s a run at slow_cold on the first cut's schematics to 190 s with the
+reworked comparator and both blocks extracted; Magic extracts every finger as a device, 110 in
+the comparator against 27 in its schematic. The first cut's benches, after the cuts of R-5
+(KLU, shorter records, one trim confirmation run), took about 7,700 CPU seconds on its
+schematics, measured outside CI with at most two runs at a time.
 
 ## Layout
 
-The half-cells are drawn by `layout/hagro_halfcells.tcl` from the kit's device generators, 52.0
-by 73.0 um. The four MIM plates stand in a 2 x 2 common centroid (cell 1 top left and bottom
-right) above the six high_po segments, which run across in the order dummy, R1A, R2A, R2B,
-R1B, dummy. Cell 1's string ends and switches sit on the left and cell 2's on the right, with
-the latch, phase drivers and CLK buffer between the switches in one row of columns, each a PMOS
-over an NMOS. Each X runs in metal 4 from its string and reset drain up a side to a bus in the
-gap between the plate columns, and each lower plate reaches its bus under the other cell's bus
-in metal 3. Every device is one finger of its schematic width, so that each keeps the model
-bin that the schematic simulates.
+Both drawn blocks are made by one short Magic script each, from the kit's device generators,
+and `make layout` writes them to `build/layout/`. Every device is drawn from generators at its
+schematic's finger width, so that each keeps the model bin that the schematic simulates. Each block has
+its own configuration of kind analog: DRC in KLayout and in Magic's full rules, LVS in Netgen,
+and its row on the extracted netlist (capacitance only). The pictures come from
+`layout/render.py` (`make png`).
+
+**Half-cells** (`layout/hagro_halfcells.tcl`, 51.6 by 73.0 um). The four MIM plates stand in a
+2 x 2 common centroid (cell 1 top left and bottom right) above the six high_po segments
+(w = 1.41, l = 33.5 um), which run across in the order dummy, R1A, R2A, R2B, R1B, dummy. Cell
+1's string ends and switches sit on the left and cell 2's on the right, with the latch, phase
+drivers and CLK buffer between the switches in one row of columns, each a PMOS over an NMOS.
+Each X runs in metal 4 from its string and reset drain up a side to a bus in the gap between
+the plate columns, and each lower plate reaches its bus under the other cell's bus in metal 3.
 
 ![half-cell layout](doc/layout_hagro_halfcells.png)
 
@@ -174,21 +337,24 @@ bin that the schematic simulates.
 | PD, CLK | metal 4 | lower edge |
 | VDD, VSS | metal 1 | rails across the whole width, VSS on the lower edge |
 
-`signoff/hagro_halfcells.toml` judges the drawn block alone: DRC in KLayout and in Magic's
-full rules, LVS in Netgen, and one row on the extracted netlist (capacitance only).
-`benches/halfcells.sp` loads each X with 86 fF for its comparator, the trim bank at coarse
-code 0 and the wire, and times each cell from its phase edge to a fixed 0.35 VDD. The row
-runs at 1.8 V and 27 C, where the coarse code is found, and its bounds are the times that
-leave that code between 4 and 127.
-
-| row, at 1.8 V and 27 C | limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| discharge_in_trim_range, cell 1 / cell 2 | 13.0 to 26.4 ns | 20.75 / 20.73 | 25.97 / 25.96 | 16.02 / 16.00 |
-
 Magic counts about 18 fF per plate between a top plate's metal 4 and its bottom plate's metal
 3, on top of the kit's MIM model, although the cap layer between them is at the top plate's
-potential. The extracted X load is therefore about 36 fF high, which makes the row pessimistic
-at the slow end. The whole `signoff run` of this configuration takes about 34 CPU seconds.
+potential, so the extracted X load is pessimistic by about that much.
+
+**Comparator** (`layout/hagro_comparator.tcl`, 52.0 by 106.4 um). Each input pair is a column
+of groups, end dummy, A, B, B, A, end dummy, with every group's tail on its outer columns, so
+that each drain column sees the same neighbours; the second pair likewise. The first-stage
+loads run across in one row, dummy, XR1A, XR1B, dummy, with the two pole capacitors either
+side, and the second-stage loads the same way. Stage A's wiring lies left of the centre line
+and mirrors stage B's on the right. In the output row the NMOS of the output stage sit
+together at the centre, and the second stage's outputs reach XM3A and XM3B from above,
+mirrored, so that both see the same neighbours.
+
+![comparator layout](doc/layout_hagro_comparator.png)
+
+The planted layout fault (`tests/faults/resistor_segment_into_other_string.patch`) moves the
+strap of R1A's right-hand end onto R2B, as a slip in a segment index would. The half-cells'
+configuration applies it to a copy and requires its LVS to fail.
 
 ## Layout of the repository
 
@@ -196,16 +362,20 @@ at the slow end. The whole `signoff run` of this configuration takes about 34 CP
 |---|---|
 | `spice/` | one subcircuit per block, and the top cell `hagro.spice` that the benches include |
 | `benches/` | ngspice decks |
-| `hagro/` | measurement code, and the trim and jitter benches that write their own decks |
+| `hagro/` | measurement code, the trim and jitter benches that write their own decks, and the jitter calibration, loop-delay and crossed-corner runs |
 | `layout/` | one Magic script per drawn block, and the script that draws its picture |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `tests/` | pytest, with its waveform cases in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | the design review table and the notes on design failures |
+| `doc/` | the design review table, the notes on design failures and the crossed corners |
 
 ## Status
 
-This is a first cut, judged on schematics with estimated wire loads. The half-cells are drawn
-and signed off alone, but the whole-circuit benches still simulate their schematic.
-The jitter row misses at the hot end (see Results). The Python model, the delta-sigma modulator
-and its flow, the xschem views and the datasheet are not built. All of these are listed in
-`signoff/pending`, so `signoff run` ends SIGNOFF OPEN, not PASS: the design is not signed off.
+The comparator and the half-cells are drawn and extracted, and every transistor row of
+`signoff/hagro.toml` is taken on their extracted netlists: each is met at the three corners,
+jitter on the calibrated estimate. The design is not signed off: `signoff run` ends SIGNOFF
+OPEN for `hagro` and `hagro_comparator` and SIGNOFF PASS for `hagro_halfcells`. Open are the
+comparator's own delay row (second attempt), the CPU budget of the sign-off, and the parts not
+built: the Python model, the delta-sigma modulator with its flow, the xschem views, the
+datasheet and two planted faults. All of these stand in `signoff/pending`. The loop-delay
+budget (Loop delay) is missed as well; it has no row of its own, and the comparator's delay
+row carries it.
