@@ -163,7 +163,7 @@ bias, the DAC and the trim bank from their schematics, unless a row names anothe
        output stage's high-gain node switching a strong device, and two or three gates to
        the switches. Budget 1.5 ns at tt, 2.0 ns at slow_cold, swing at most 0.35 ns.
      - drift, ``make loop-delay VIEW=extracted`` (README, Loop delay)
-     - drift met (DR-5). The budget is missed on the extracted blocks: outside the pole 2.03 ns at tt and 2.26 ns at slow_cold at 1.8 V and 27 C, swings 0.38, 0.48 and 0.36 ns at tt, slow_cold and fast_hot. The comparator's own delay row, which carries this budget, stands in ``signoff/pending`` after two attempts
+     - drift met (DR-5). The budget is missed on the extracted blocks: outside the pole 2.03 ns at tt and 2.26 ns at slow_cold at 1.8 V and 27 C, swings 0.38, 0.48 and 0.36 ns at tt, slow_cold and fast_hot. Listed in ``signoff/pending`` (loop_delay), with the comparator's own delay row, which carries this budget, after two attempts
    * - R-7
      - The first-stage pole sits at the second stage's input, so the second stage's noise is
        not filtered by it, and a calibration with sources only at the input cannot see it.

@@ -194,7 +194,8 @@ The budget of the loop outside the pole (1.5 ns at tt, 2.0 ns at slow_cold, a sw
 most 0.35 ns at one process) is missed: 2.03 and 2.26 ns at 1.8 V and 27 C, and swings of
 0.38, 0.48 and 0.36 ns at tt, slow_cold and fast_hot. The comparator after the pole takes 1.3
 to 1.8 ns of it, on its extracted wiring (design review, R-6). The drift row, which this
-budget serves, is met at every corner (Results).
+budget serves, is met at every corner (Results). The miss stands in `signoff/pending`
+(loop_delay).
 
 ## Crossed corners
 
@@ -376,6 +377,5 @@ jitter on the calibrated estimate. The design is not signed off: `signoff run` e
 OPEN for `hagro` and `hagro_comparator` and SIGNOFF PASS for `hagro_halfcells`. Open are the
 comparator's own delay row (second attempt), the CPU budget of the sign-off, and the parts not
 built: the Python model, the delta-sigma modulator with its flow, the xschem views, the
-datasheet and two planted faults. All of these stand in `signoff/pending`. The loop-delay
-budget (Loop delay) is missed as well; it has no row of its own, and the comparator's delay
-row carries it.
+datasheet and two planted faults. The loop-delay budget (Loop delay) is missed as well. All of
+these stand in `signoff/pending`.
