@@ -68,26 +68,28 @@ def test_unknown_verdict_fails():
         crossed.read_verdicts((CASES / "crossed_signoff_unknown_verdict.txt").read_text())
 
 
+def write_run(folder, name, values):
+    """A run folder as make crossed leaves it: time, printed output and values."""
+    (folder / name / "spec").mkdir(parents=True)
+    (folder / f"{name}.time").write_text((CASES / "crossed_time.txt").read_text())
+    (folder / f"{name}.out").write_text((CASES / "crossed_signoff.txt").read_text())
+    (folder / name / "spec" / "values.csv").write_text(values)
+
+
 def test_run_without_its_row_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(crossed, "RUNS", tmp_path)
-    (tmp_path / "ss_hot_pd" / "spec").mkdir(parents=True)
-    (tmp_path / "ss_hot_pd.time").write_text((CASES / "crossed_time.txt").read_text())
-    (tmp_path / "ss_hot_pd.out").write_text((CASES / "crossed_signoff.txt").read_text())
-    (tmp_path / "ss_hot_pd" / "spec" / "values.csv").write_text(
-        (CASES / "crossed_values.csv").read_text().replace("power_down_current", "other_row"))
+    write_run(tmp_path, "ss_hot_pd",
+              (CASES / "crossed_values.csv").read_text().replace("power_down_current", "other_row"))
     with pytest.raises(CrossedError, match="no figure for power_down_current"):
         crossed.summary("ss_hot", "pd")
 
 
 def test_run_summary_keeps_reported_rows_unjudged(tmp_path, monkeypatch):
     monkeypatch.setattr(crossed, "RUNS", tmp_path)
-    (tmp_path / "ss_hot_osc" / "spec").mkdir(parents=True)
-    (tmp_path / "ss_hot_osc.time").write_text((CASES / "crossed_time.txt").read_text())
-    (tmp_path / "ss_hot_osc.out").write_text((CASES / "crossed_signoff.txt").read_text())
-    (tmp_path / "ss_hot_osc" / "spec" / "values.csv").write_text(
-        "row,where,value,unit,netlist\n"
-        "frequency_every_corner,ss_hot,12.6634,MHz,schematic\n"
-        "running_current,ss_hot,445.739,uA,schematic\n")
+    write_run(tmp_path, "ss_hot_osc",
+              "row,where,value,unit,netlist\n"
+              "frequency_every_corner,ss_hot,12.6634,MHz,schematic\n"
+              "running_current,ss_hot,445.739,uA,schematic\n")
     lines = crossed.summary("ss_hot", "osc")
     assert [(line["row"], line["verdict"]) for line in lines] == [
         ("frequency_every_corner", "met"), ("running_current", "reported")]
