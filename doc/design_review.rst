@@ -138,7 +138,7 @@ bias, the DAC and the trim bank from their schematics, unless a row names anothe
      - jitter at -40, 27 and 125 C at every corner, ``make jitter-transient``
      - met: at most 6.57, 7.26 and 6.18 ps at tt, slow_cold and fast_hot, each at 125 C, with the factor of 1.49. The first stage's share is at most 90.4 uV rms, at
        fast_hot and 125 C: 8.2e-9 V^2, 2% above the budget of about 8e-9 V^2 (87.6 uV at the
-       earlier factor of 1.40)
+       earlier factor of 1.40), listed in ``signoff/pending`` (first_stage_noise)
    * - R-4
      - The first cut's output clamp closed a loop through the decision path whose gain fell
        from 26,000 at tt to 59 at fast_hot and 125 C, and no bench showed its stability.

@@ -98,7 +98,7 @@ trim at tt. The jitter estimate's shares, at the worst point of each corner (125
 
 The first stage's budget is about 8e-9 V^2 (89.4 uV) and the second stage's 45 uV. At
 fast_hot and 125 C the first stage's share is 90.4 uV, 8.2e-9 V^2, 2% above it at the factor
-of 1.49; it was 87.6 uV at 1.40.
+of 1.49; it was 87.6 uV at 1.40. This stands in `signoff/pending` (first_stage_noise).
 
 The drawn blocks' own configurations, from the same CI run:
 
@@ -377,5 +377,6 @@ jitter on the calibrated estimate. The design is not signed off: `signoff run` e
 OPEN for `hagro` and `hagro_comparator` and SIGNOFF PASS for `hagro_halfcells`. Open are the
 comparator's own delay row (second attempt), the CPU budget of the sign-off, and the parts not
 built: the Python model, the delta-sigma modulator with its flow, the xschem views, the
-datasheet and two planted faults. The loop-delay budget (Loop delay) is missed as well. All of
-these stand in `signoff/pending`.
+datasheet and two planted faults. The loop-delay budget (Loop delay) is missed as well, and the
+first stage's noise share at fast_hot and 125 C stands 2% above its budget. All of these stand
+in `signoff/pending`.
