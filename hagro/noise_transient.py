@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -91,17 +90,8 @@ wrdata STEM.txt v(clk)
 
 def run_transient(runner, name, body, vdd, temp):
     """One transient in its own ngspice process; returns the period jitter in s rms."""
-    stem = f"tran_{name}"
-    body = body.replace("STEM", stem)
-    deck = (f"{name}\n{runner.header}\n.param vdd={vdd:g}\n.temp {temp:g}\n"
-            f".include {runner.netlist}\n.include {runner.folder / 'comparator_noisy.spice'}\n"
-            f"{body}\n.end\n")
-    (runner.folder / f"{stem}.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=runner.folder,
-                            capture_output=True, text=True)
-    (runner.folder / f"{stem}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise SimulationError(f"{stem}: ngspice exited with {result.returncode}")
+    stem, _ = runner.run_as(f"tran_{name}", name, body, vdd, temp,
+                            runner.folder / "comparator_noisy.spice")
     table = runner.table(stem, ["v(clk)"])
     period = waveform.periods(table["time"], table["v(clk)"], vdd / 2, skip=SKIPPED_PERIODS,
                               minimum=MINIMUM_PERIODS)

@@ -44,10 +44,13 @@ class Runner:
         STEM in the body becomes the run's own file stem, for the tables it writes.
         """
         self.count += 1
-        stem = f"{self.count:02d}_{name}"
+        return self.run_as(f"{self.count:02d}_{name}", name, body, vdd, temp)
+
+    def run_as(self, stem, name, body, vdd, temp, include=None):
+        """Run one deck under the given file stem, including include in place of the top cell."""
         body = body.replace("STEM", stem)
         deck = (f"{name}\n{self.header}\n.param vdd={vdd:g}\n.temp {temp:g}\n"
-                f".include {self.netlist}\n.include {self.top}\n{body}\n.end\n")
+                f".include {self.netlist}\n.include {include or self.top}\n{body}\n.end\n")
         (self.folder / f"{stem}.sp").write_text(deck)
         result = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=self.folder,
                                 capture_output=True, text=True)
