@@ -11,7 +11,7 @@ DRAWN := hagro_halfcells hagro_comparator
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all osc test sim signoff layout png jitter-transient loop-delay crossed clean
+.PHONY: all osc test sim signoff layout cosim png jitter-transient loop-delay crossed clean
 
 all: osc
 
@@ -21,17 +21,17 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 # whole circuit at one corner, printing frequency and current
-osc: $(VENV)/ready layout
+osc: $(VENV)/ready layout cosim
 	signoff sim $(CONFIG) osc --corner $(CORNER)
 
 test: $(VENV)/ready
 	$(VENV)/bin/python -m pytest -q tests
 
 # one bench at one corner while designing: make sim BENCH=wakeup CORNER=slow_cold
-sim: $(VENV)/ready layout
+sim: $(VENV)/ready layout cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: $(VENV)/ready layout
+signoff: $(VENV)/ready layout cosim
 	signoff run $(CONFIG)
 
 # every drawn block into build/layout/CELL.gds, always from its script
@@ -46,6 +46,11 @@ layout:
 	    fi; \
 	    echo "layout: build/layout/$$cell.gds"; \
 	done
+
+# the modulator as the osc bench runs it in Icarus through d_cosim
+cosim:
+	@mkdir -p build/dsm
+	iverilog -g2012 -o build/dsm/hagro_dsm_osc.vvp -s hagro_dsm_osc benches/hagro_dsm_osc.v rtl/hagro_dsm.sv
 
 # the pictures doc/layout_CELL.png
 png: layout

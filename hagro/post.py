@@ -29,16 +29,28 @@ def supply():
 
 # OSC
 
+CODE_BITS = [f"v(c{bit})" for bit in range(8)]
+CODE_DELAY_S = 5e-9  # CODE settles this long after the CLK edge that changes it
+
+
 def osc(folder, vdd):
-    table = waveform.read_table(folder / "osc.txt", ["v(clk)", "i(vdd)"])
+    table = waveform.read_table(folder / "osc.txt", ["v(clk)", "i(vdd)"] + CODE_BITS)
     edges = waveform.crossings(table["time"], table["v(clk)"], CLK_LEVEL * vdd, "rise")
     period = waveform.periods(table["time"], table["v(clk)"], CLK_LEVEL * vdd, skip=2, minimum=3)
 
     # average over the same whole periods
     used = edges[2:2 + len(period) + 1]
     current = -waveform.mean_over(table["time"], table["i(vdd)"], used[0], used[-1])
+
+    # the modulator must have moved CODE within the measured periods
+    codes = [waveform.code_at(table["time"], [table[bit] for bit in CODE_BITS], vdd,
+                              edge + CODE_DELAY_S) for edge in used[:-1]]
+    if len(set(codes)) < 2:
+        raise WaveformError(f"CODE held at {codes[0]} over the measured periods: the modulator did not act")
+    print("codes in the measured periods: " + " ".join(str(code) for code in codes))
     figure("freq_mhz", 1e-6 / float(np.mean(period)))
     figure("run_current_ua", current * 1e6)
+    figure("mean_code", float(np.mean(codes)))
 
 
 # WAKEUP

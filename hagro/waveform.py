@@ -121,6 +121,23 @@ def mean_over(time, value, start, stop):
     return float(np.sum(np.diff(grid) * (samples[1:] + samples[:-1]) / 2.0) / (stop - start))
 
 
+def code_at(time, bits, vdd, when):
+    """The binary word on bits (least significant first) at time when.
+
+    Every bit must lie within 10% of a rail there.
+    """
+    time = np.asarray(time, dtype=float)
+    if not time[0] <= when <= time[-1]:
+        raise WaveformError(f"{when:g} s lies outside the record {time[0]:g} to {time[-1]:g} s")
+    code = 0
+    for weight, bit in enumerate(bits):
+        level = float(np.interp(when, time, np.asarray(bit, dtype=float))) / vdd
+        if 0.1 < level < 0.9:
+            raise WaveformError(f"bit {weight} at {level * vdd:.3f} V at {when:g} s, between the rails")
+        code += int(level >= 0.5) << weight
+    return code
+
+
 # WORST CASES
 
 def worst_deviation_pct(values, reference):

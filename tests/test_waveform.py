@@ -131,3 +131,28 @@ def test_worst_of_nothing_fails():
         waveform.worst_deviation_pct([], 1.0)
     with pytest.raises(WaveformError):
         waveform.largest_step_pct([1.0])
+
+
+def test_code_at_reads_bits_least_significant_first():
+    time = [0.0, 1e-9, 2e-9]
+    high, low = [1.8, 1.8, 1.8], [0.0, 0.0, 0.0]
+    bits = [high, low, low, low, low, low, low, high]
+    assert waveform.code_at(time, bits, 1.8, 1.5e-9) == 129
+    assert waveform.code_at(time, list(reversed(bits)), 1.8, 1.5e-9) == 129
+    bits[1] = high
+    assert waveform.code_at(time, bits, 1.8, 1.5e-9) == 131
+
+
+def test_code_at_follows_an_edge():
+    time = [0.0, 1e-9, 1.2e-9, 3e-9]
+    bit = [0.0, 0.0, 1.8, 1.8]
+    assert waveform.code_at(time, [bit], 1.8, 0.5e-9) == 0
+    assert waveform.code_at(time, [bit], 1.8, 2e-9) == 1
+
+
+def test_code_at_fails_between_rails_or_outside_record():
+    time = [0.0, 1e-9]
+    with pytest.raises(WaveformError, match="between the rails"):
+        waveform.code_at(time, [[0.9, 0.9]], 1.8, 0.5e-9)
+    with pytest.raises(WaveformError, match="outside the record"):
+        waveform.code_at(time, [[0.0, 0.0]], 1.8, 2e-9)
