@@ -9,9 +9,12 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # blocks drawn by a script layout/CELL.tcl
 DRAWN := hagro_halfcells hagro_comparator
 
+# leaf cells with an xschem drawing xschem/CELL.sch
+SCHEMATICS := hagro_bias hagro_comparator hagro_halfcells hagro_dac hagro_trim
+
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all osc test sim signoff layout png jitter-transient loop-delay crossed clean
+.PHONY: all osc test sim signoff layout xschem png jitter-transient loop-delay crossed clean
 
 all: osc
 
@@ -46,6 +49,10 @@ layout:
 	    fi; \
 	    echo "layout: build/layout/$$cell.gds"; \
 	done
+
+# each drawing netlisted into build/xschem/CELL.spice and compared with spice/CELL.spice by Netgen
+xschem:
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m hagro.schematic_lvs $(SCHEMATICS)
 
 # the pictures doc/layout_CELL.png
 png: layout
