@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 260 190 0 1 {name=l6 lab=DEGEN}
 C {sky130_fd_pr/res_high_po.sym} 120 240 0 0 {name=R1 W=0.69 L=26 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 240 0 0 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 120 270 0 1 {name=l8 lab=VSS}
-T {12.8 kohm, 4.7 uA at tt} 250 300 0 0 0.25 0.25 {layer=8}
+T {XR1: 12.8 kohm, 4.7 uA at tt} 40 310 0 0 0.25 0.25 {layer=8}
 C {devices/capa.sym} 260 240 0 0 {name=CDG value=2f m=1}
 C {devices/lab_pin.sym} 260 270 0 1 {name=l9 lab=VSS}
 T {wire} 320 230 0 0 0.25 0.25 {layer=8}

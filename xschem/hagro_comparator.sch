@@ -32,24 +32,24 @@ C {devices/lab_pin.sym} 380 140 0 0 {name=l7 lab=REF}
 C {devices/lab_pin.sym} 420 140 0 1 {name=l8 lab=TAIL1}
 N 120 170 120 200 {}
 N 120 200 120 230 {}
-N 120 200 200 200 {}
-N 200 200 200 230 {}
+N 120 200 260 200 {}
+N 260 200 260 230 {}
 C {devices/lab_pin.sym} 120 200 0 0 {name=l9 lab=OUT1A}
 C {sky130_fd_pr/res_high_po.sym} 120 260 0 0 {name=R1A W=0.69 L=16 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 260 0 0 {name=l10 lab=VSS}
 C {devices/lab_pin.sym} 120 290 0 1 {name=l11 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 260 0 0 {name=C1A model=cap_mim_m3_1 W=10 L=8 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 290 0 1 {name=l12 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 260 0 0 {name=C1A model=cap_mim_m3_1 W=10 L=8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 260 290 0 0 {name=l12 lab=VSS}
 N 420 170 420 200 {}
 N 420 200 420 230 {}
-N 420 200 500 200 {}
-N 500 200 500 230 {}
+N 420 200 560 200 {}
+N 560 200 560 230 {}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l13 lab=OUT1B}
 C {sky130_fd_pr/res_high_po.sym} 420 260 0 0 {name=R1B W=0.69 L=16 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 260 0 0 {name=l14 lab=VSS}
 C {devices/lab_pin.sym} 420 290 0 1 {name=l15 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 260 0 0 {name=C1B model=cap_mim_m3_1 W=10 L=8 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 500 290 0 1 {name=l16 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 260 0 0 {name=C1B model=cap_mim_m3_1 W=10 L=8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 560 290 0 0 {name=l16 lab=VSS}
 T {The pole on OUT1A and OUT1B bounds the noise bandwidth of the input pair
 and of the timing node. It sits near 90 MHz at tt and lags the ramp by about 1.7 ns.
 XMT1: 113 uA at tt, set by the input noise
@@ -161,7 +161,7 @@ N 2720 70 2780 70 {}
 C {devices/lab_pin.sym} 2780 70 0 1 {name=l58 lab=OUT}
 T {XMO1, XMO2: drive the latch input} 2640 220 0 0 0.25 0.25 {layer=8}
 
-T {BIAS DETECT} 1600 420 0 0 0.5 0.5 {}
+T {BIAS DETECT} 1600 500 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 620 0 0 {name=MD2 W=0.42 L=20 nf=1 mult=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 620 0 0 {name=l59 lab=VSS}
 C {devices/lab_pin.sym} 1720 590 0 1 {name=l60 lab=VDD}

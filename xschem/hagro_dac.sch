@@ -21,14 +21,14 @@ C {devices/opin.sym} -600 -230 0 0 {name=p12 lab=VC}
 T {POWER-DOWN HEADER} 0 -640 0 0 0.5 0.5 {}
 C {hagro_dac_inv.sym} 100 -500 0 0 {name=xpdinv wn=0.42 wp=1}
 C {devices/lab_pin.sym} 40 -500 0 0 {name=l1 lab=PD}
-C {devices/lab_pin.sym} 100 -540 1 0 {name=l2 lab=VDD}
-C {devices/lab_pin.sym} 100 -460 3 0 {name=l3 lab=VSS}
+C {devices/lab_pin.sym} 100 -540 0 1 {name=l2 lab=VDD}
+C {devices/lab_pin.sym} 100 -460 0 1 {name=l3 lab=VSS}
 N 160 -500 200 -500 {}
 N 200 -500 240 -500 {}
 C {devices/lab_pin.sym} 200 -500 0 1 {name=l4 lab=pdb}
 C {hagro_dac_inv.sym} 300 -500 0 0 {name=xpdbuf wn=1 wp=2.5}
-C {devices/lab_pin.sym} 300 -540 1 0 {name=l5 lab=VDD}
-C {devices/lab_pin.sym} 300 -460 3 0 {name=l6 lab=VSS}
+C {devices/lab_pin.sym} 300 -540 0 1 {name=l5 lab=VDD}
+C {devices/lab_pin.sym} 300 -460 0 1 {name=l6 lab=VSS}
 N 360 -500 420 -500 {}
 N 420 -500 480 -500 {}
 C {devices/lab_pin.sym} 420 -500 0 1 {name=l7 lab=hdr}
@@ -148,69 +148,69 @@ N 1800 0 1900 0 {}
 C {devices/lab_pin.sym} 1900 0 0 1 {name=l69 lab=VC}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 60 0 0 {name=dec model=cap_mim_m3_1 W=29.5 L=29.5 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 90 0 1 {name=l70 lab=VSS}
-T {xdec: 7.0 pF, kT/C under 30 uV at fast_hot} 1840 40 0 0 0.22 0.22 {layer=8}
+T {xdec: 7.0 pF, kT/C under 30 uV at fast_hot} 1760 130 0 0 0.22 0.22 {layer=8}
 
 T {BIT BUFFERS} 900 320 0 0 0.3 0.3 {}
 C {hagro_dac_inv.sym} 1000 400 0 0 {name=xbuf0b wn=4 wp=18}
 C {devices/lab_pin.sym} 940 400 0 0 {name=l71 lab=CODE0}
-C {devices/lab_pin.sym} 1000 360 1 0 {name=l72 lab=VDD}
-C {devices/lab_pin.sym} 1000 440 3 0 {name=l73 lab=VSS}
+C {devices/lab_pin.sym} 1000 360 0 1 {name=l72 lab=VDD}
+C {devices/lab_pin.sym} 1000 440 0 1 {name=l73 lab=VSS}
 N 1060 400 1100 400 {}
 N 1100 400 1140 400 {}
 C {devices/lab_pin.sym} 1100 400 0 1 {name=l74 lab=c0b}
 C {hagro_dac_inv.sym} 1200 400 0 0 {name=xbuf0 wn=4 wp=18}
-C {devices/lab_pin.sym} 1200 360 1 0 {name=l75 lab=VDD}
-C {devices/lab_pin.sym} 1200 440 3 0 {name=l76 lab=VSS}
+C {devices/lab_pin.sym} 1200 360 0 1 {name=l75 lab=VDD}
+C {devices/lab_pin.sym} 1200 440 0 1 {name=l76 lab=VSS}
 C {devices/lab_pin.sym} 1260 400 0 1 {name=l77 lab=c0}
 T {256 gates and 60 fF wire, 0.5 ns edges at slow_cold} 1340 390 0 0 0.22 0.22 {layer=8}
 C {hagro_dac_inv.sym} 1000 520 0 0 {name=xbuf1b wn=2.5 wp=11}
 C {devices/lab_pin.sym} 940 520 0 0 {name=l78 lab=CODE1}
-C {devices/lab_pin.sym} 1000 480 1 0 {name=l79 lab=VDD}
-C {devices/lab_pin.sym} 1000 560 3 0 {name=l80 lab=VSS}
+C {devices/lab_pin.sym} 1000 480 0 1 {name=l79 lab=VDD}
+C {devices/lab_pin.sym} 1000 560 0 1 {name=l80 lab=VSS}
 N 1060 520 1100 520 {}
 N 1100 520 1140 520 {}
 C {devices/lab_pin.sym} 1100 520 0 1 {name=l81 lab=c1b}
 C {hagro_dac_inv.sym} 1200 520 0 0 {name=xbuf1 wn=2.5 wp=11}
-C {devices/lab_pin.sym} 1200 480 1 0 {name=l82 lab=VDD}
-C {devices/lab_pin.sym} 1200 560 3 0 {name=l83 lab=VSS}
+C {devices/lab_pin.sym} 1200 480 0 1 {name=l82 lab=VDD}
+C {devices/lab_pin.sym} 1200 560 0 1 {name=l83 lab=VSS}
 C {devices/lab_pin.sym} 1260 520 0 1 {name=l84 lab=c1}
 T {128 gates and 60 fF wire} 1340 510 0 0 0.22 0.22 {layer=8}
 C {hagro_dac_inv.sym} 1000 640 0 0 {name=xbuf2b wn=1.8 wp=7}
 C {devices/lab_pin.sym} 940 640 0 0 {name=l85 lab=CODE2}
-C {devices/lab_pin.sym} 1000 600 1 0 {name=l86 lab=VDD}
-C {devices/lab_pin.sym} 1000 680 3 0 {name=l87 lab=VSS}
+C {devices/lab_pin.sym} 1000 600 0 1 {name=l86 lab=VDD}
+C {devices/lab_pin.sym} 1000 680 0 1 {name=l87 lab=VSS}
 N 1060 640 1100 640 {}
 N 1100 640 1140 640 {}
 C {devices/lab_pin.sym} 1100 640 0 1 {name=l88 lab=c2b}
 C {hagro_dac_inv.sym} 1200 640 0 0 {name=xbuf2 wn=1.8 wp=7}
-C {devices/lab_pin.sym} 1200 600 1 0 {name=l89 lab=VDD}
-C {devices/lab_pin.sym} 1200 680 3 0 {name=l90 lab=VSS}
+C {devices/lab_pin.sym} 1200 600 0 1 {name=l89 lab=VDD}
+C {devices/lab_pin.sym} 1200 680 0 1 {name=l90 lab=VSS}
 C {devices/lab_pin.sym} 1260 640 0 1 {name=l91 lab=c2}
 T {64 gates and 60 fF wire} 1340 630 0 0 0.22 0.22 {layer=8}
 C {hagro_dac_inv.sym} 1000 760 0 0 {name=xbuf3b wn=1.4 wp=5.5}
 C {devices/lab_pin.sym} 940 760 0 0 {name=l92 lab=CODE3}
-C {devices/lab_pin.sym} 1000 720 1 0 {name=l93 lab=VDD}
-C {devices/lab_pin.sym} 1000 800 3 0 {name=l94 lab=VSS}
+C {devices/lab_pin.sym} 1000 720 0 1 {name=l93 lab=VDD}
+C {devices/lab_pin.sym} 1000 800 0 1 {name=l94 lab=VSS}
 N 1060 760 1100 760 {}
 N 1100 760 1140 760 {}
 C {devices/lab_pin.sym} 1100 760 0 1 {name=l95 lab=c3b}
 C {hagro_dac_inv.sym} 1200 760 0 0 {name=xbuf3 wn=1.4 wp=5.5}
-C {devices/lab_pin.sym} 1200 720 1 0 {name=l96 lab=VDD}
-C {devices/lab_pin.sym} 1200 800 3 0 {name=l97 lab=VSS}
+C {devices/lab_pin.sym} 1200 720 0 1 {name=l96 lab=VDD}
+C {devices/lab_pin.sym} 1200 800 0 1 {name=l97 lab=VSS}
 C {devices/lab_pin.sym} 1260 760 0 1 {name=l98 lab=c3}
 T {32 gates and 60 fF wire} 1340 750 0 0 0.22 0.22 {layer=8}
 C {hagro_dac_inv.sym} 1000 880 0 0 {name=xbufb[7:4] wn=0.5 wp=2}
 C {devices/lab_pin.sym} 940 880 0 0 {name=l99 lab=CODE7,CODE6,CODE5,CODE4}
-C {devices/lab_pin.sym} 1000 840 1 0 {name=l100 lab=VDD}
-C {devices/lab_pin.sym} 1000 920 3 0 {name=l101 lab=VSS}
+C {devices/lab_pin.sym} 1000 840 0 1 {name=l100 lab=VDD}
+C {devices/lab_pin.sym} 1000 920 0 1 {name=l101 lab=VSS}
 N 1060 880 1100 880 {}
-N 1100 880 1140 880 {}
+N 1100 880 1340 880 {}
 C {devices/lab_pin.sym} 1100 880 0 1 {name=l102 lab=c7b,c6b,c5b,c4b}
-C {hagro_dac_inv.sym} 1200 880 0 0 {name=xbuf[7:4] wn=0.5 wp=2}
-C {devices/lab_pin.sym} 1200 840 1 0 {name=l103 lab=VDD}
-C {devices/lab_pin.sym} 1200 920 3 0 {name=l104 lab=VSS}
-C {devices/lab_pin.sym} 1260 880 0 1 {name=l105 lab=c7,c6,c5,c4}
-T {2, 4, 8 and 16 gates for bits 7 to 4} 1340 870 0 0 0.22 0.22 {layer=8}
+C {hagro_dac_inv.sym} 1400 880 0 0 {name=xbuf[7:4] wn=0.5 wp=2}
+C {devices/lab_pin.sym} 1400 840 0 1 {name=l103 lab=VDD}
+C {devices/lab_pin.sym} 1400 920 0 1 {name=l104 lab=VSS}
+C {devices/lab_pin.sym} 1460 880 0 1 {name=l105 lab=c7,c6,c5,c4}
+T {2, 4, 8 and 16 gates for bits 7 to 4} 1340 940 0 0 0.22 0.22 {layer=8}
 
 T {WIRE LOADS} 0 1000 0 0 0.5 0.5 {}
 C {devices/capa.sym} 0 1100 0 0 {name=cpdb value=2f m=1}
@@ -243,10 +243,10 @@ C {devices/lab_pin.sym} 1200 1130 0 1 {name=l123 lab=VSS}
 C {devices/capa.sym} 1350 1100 0 0 {name=ccb[3:0] value=60f m=1}
 C {devices/lab_pin.sym} 1350 1070 0 1 {name=l124 lab=c3b,c2b,c1b,c0b}
 C {devices/lab_pin.sym} 1350 1130 0 1 {name=l125 lab=VSS}
-C {devices/capa.sym} 1500 1100 0 0 {name=cc[7:4] value=10f m=1}
-C {devices/lab_pin.sym} 1500 1070 0 1 {name=l126 lab=c7,c6,c5,c4}
-C {devices/lab_pin.sym} 1500 1130 0 1 {name=l127 lab=VSS}
-C {devices/capa.sym} 1650 1100 0 0 {name=ccb[7:4] value=10f m=1}
-C {devices/lab_pin.sym} 1650 1070 0 1 {name=l128 lab=c7b,c6b,c5b,c4b}
-C {devices/lab_pin.sym} 1650 1130 0 1 {name=l129 lab=VSS}
+C {devices/capa.sym} 1550 1100 0 0 {name=cc[7:4] value=10f m=1}
+C {devices/lab_pin.sym} 1550 1070 0 1 {name=l126 lab=c7,c6,c5,c4}
+C {devices/lab_pin.sym} 1550 1130 0 1 {name=l127 lab=VSS}
+C {devices/capa.sym} 1750 1100 0 0 {name=ccb[7:4] value=10f m=1}
+C {devices/lab_pin.sym} 1750 1070 0 1 {name=l128 lab=c7b,c6b,c5b,c4b}
+C {devices/lab_pin.sym} 1750 1130 0 1 {name=l129 lab=VSS}
 T {cc0..cc3 and cc0b..cc3b: wire across 16 slices, every other load: wire} 0 1180 0 0 0.22 0.22 {layer=8}

@@ -24,8 +24,8 @@ N 120 70 300 70 {}
 N 300 70 300 100 {}
 N 300 70 500 70 {}
 N 500 70 500 100 {}
-N 500 70 600 70 {}
-N 600 70 600 100 {}
+N 500 70 700 70 {}
+N 700 70 700 100 {}
 C {devices/lab_pin.sym} 120 70 0 0 {name=l4 lab=X1}
 C {sky130_fd_pr/res_high_po_1p41.sym} 300 130 0 0 {name=R1A L=33.5 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 280 130 0 0 {name=l5 lab=VSS}
@@ -42,9 +42,9 @@ C {devices/lab_pin.sym} 260 330 0 0 {name=l9 lab=ph1}
 C {devices/lab_pin.sym} 300 330 0 1 {name=l10 lab=VSS}
 C {devices/lab_pin.sym} 300 360 0 1 {name=l11 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 130 0 0 {name=C1A model=cap_mim_m3_1 W=14.07 L=14.07 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 500 160 0 1 {name=l12 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 130 0 0 {name=C1B model=cap_mim_m3_1 W=14.07 L=14.07 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 160 0 1 {name=l13 lab=VSS}
+C {devices/lab_pin.sym} 500 160 0 0 {name=l12 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 130 0 0 {name=C1B model=cap_mim_m3_1 W=14.07 L=14.07 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 160 0 0 {name=l13 lab=VSS}
 T {XMR1: within 1 mV of VDD 2.9 ns after a trip at tt, hvt for leakage into X
 XR1A, XR1B: halves of 15.9 kohm at 27 C, width set by the DAC's TC null
 XC1A, XC1B: halves of 809 fF fixed, C0 0.89 pF with parasitics
@@ -60,8 +60,8 @@ N 1220 70 1400 70 {}
 N 1400 70 1400 100 {}
 N 1400 70 1600 70 {}
 N 1600 70 1600 100 {}
-N 1600 70 1700 70 {}
-N 1700 70 1700 100 {}
+N 1600 70 1800 70 {}
+N 1800 70 1800 100 {}
 C {devices/lab_pin.sym} 1220 70 0 0 {name=l17 lab=X2}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1400 130 0 0 {name=R2A L=33.5 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1380 130 0 0 {name=l18 lab=VSS}
@@ -78,9 +78,9 @@ C {devices/lab_pin.sym} 1360 330 0 0 {name=l22 lab=ph2}
 C {devices/lab_pin.sym} 1400 330 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 1400 360 0 1 {name=l24 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 130 0 0 {name=C2A model=cap_mim_m3_1 W=14.07 L=14.07 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 160 0 1 {name=l25 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 130 0 0 {name=C2B model=cap_mim_m3_1 W=14.07 L=14.07 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1700 160 0 1 {name=l26 lab=VSS}
+C {devices/lab_pin.sym} 1600 160 0 0 {name=l25 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 130 0 0 {name=C2B model=cap_mim_m3_1 W=14.07 L=14.07 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 160 0 0 {name=l26 lab=VSS}
 T {every device as in cell 1} 1100 420 0 0 0.25 0.25 {layer=8}
 
 T {SR LATCH} 0 620 0 0 0.5 0.5 {}
@@ -108,12 +108,12 @@ C {devices/lab_pin.sym} 540 820 0 0 {name=l40 lab=pdb}
 C {devices/lab_pin.sym} 600 750 0 1 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} 600 850 0 1 {name=l42 lab=VSS}
 N 660 800 700 800 {}
-N 700 800 740 800 {}
+N 700 800 800 800 {}
 C {devices/lab_pin.sym} 700 800 0 1 {name=l43 lab=ph1b}
-C {hagro_halfcells_inv.sym} 800 800 0 0 {name=XDR1 wn=4 wp=12}
-C {devices/lab_pin.sym} 800 760 0 1 {name=l44 lab=VDD}
-C {devices/lab_pin.sym} 800 840 0 1 {name=l45 lab=VSS}
-C {devices/lab_pin.sym} 860 800 0 1 {name=l46 lab=ph1}
+C {hagro_halfcells_inv.sym} 860 800 0 0 {name=XDR1 wn=4 wp=12}
+C {devices/lab_pin.sym} 860 760 0 1 {name=l44 lab=VDD}
+C {devices/lab_pin.sym} 860 840 0 1 {name=l45 lab=VSS}
+C {devices/lab_pin.sym} 920 800 0 1 {name=l46 lab=ph1}
 T {XDR1: TRIP to phase 0.34 ns at tt into both switch gates} 540 870 0 0 0.22 0.22 {layer=8}
 C {hagro_halfcells_nand2.sym} 600 1000 0 0 {name=XNA2}
 C {devices/lab_pin.sym} 540 980 0 0 {name=l47 lab=qb}
@@ -121,12 +121,12 @@ C {devices/lab_pin.sym} 540 1020 0 0 {name=l48 lab=pdb}
 C {devices/lab_pin.sym} 600 950 0 1 {name=l49 lab=VDD}
 C {devices/lab_pin.sym} 600 1050 0 1 {name=l50 lab=VSS}
 N 660 1000 700 1000 {}
-N 700 1000 740 1000 {}
+N 700 1000 800 1000 {}
 C {devices/lab_pin.sym} 700 1000 0 1 {name=l51 lab=ph2b}
-C {hagro_halfcells_inv.sym} 800 1000 0 0 {name=XDR2 wn=4 wp=12}
-C {devices/lab_pin.sym} 800 960 0 1 {name=l52 lab=VDD}
-C {devices/lab_pin.sym} 800 1040 0 1 {name=l53 lab=VSS}
-C {devices/lab_pin.sym} 860 1000 0 1 {name=l54 lab=ph2}
+C {hagro_halfcells_inv.sym} 860 1000 0 0 {name=XDR2 wn=4 wp=12}
+C {devices/lab_pin.sym} 860 960 0 1 {name=l52 lab=VDD}
+C {devices/lab_pin.sym} 860 1040 0 1 {name=l53 lab=VSS}
+C {devices/lab_pin.sym} 920 1000 0 1 {name=l54 lab=ph2}
 T {XDR2: as ph1} 540 1070 0 0 0.22 0.22 {layer=8}
 C {hagro_halfcells_inv.sym} 600 1200 0 0 {name=XPDI wn=0.42 wp=0.84}
 C {devices/lab_pin.sym} 540 1200 0 0 {name=l55 lab=PD}
@@ -141,12 +141,12 @@ C {devices/lab_pin.sym} 1140 800 0 0 {name=l59 lab=q}
 C {devices/lab_pin.sym} 1200 760 0 1 {name=l60 lab=VDD}
 C {devices/lab_pin.sym} 1200 840 0 1 {name=l61 lab=VSS}
 N 1260 800 1300 800 {}
-N 1300 800 1340 800 {}
+N 1300 800 1400 800 {}
 C {devices/lab_pin.sym} 1300 800 0 1 {name=l62 lab=clkb}
-C {hagro_halfcells_inv.sym} 1400 800 0 0 {name=XCK2 wn=1.5 wp=3}
-C {devices/lab_pin.sym} 1400 760 0 1 {name=l63 lab=VDD}
-C {devices/lab_pin.sym} 1400 840 0 1 {name=l64 lab=VSS}
-C {devices/lab_pin.sym} 1460 800 0 1 {name=l65 lab=CLK}
+C {hagro_halfcells_inv.sym} 1460 800 0 0 {name=XCK2 wn=1.5 wp=3}
+C {devices/lab_pin.sym} 1460 760 0 1 {name=l63 lab=VDD}
+C {devices/lab_pin.sym} 1460 840 0 1 {name=l64 lab=VSS}
+C {devices/lab_pin.sym} 1520 800 0 1 {name=l65 lab=CLK}
 T {XCK1: light load on q
 XCK2: 50 fF of logic} 1140 870 0 0 0.22 0.22 {layer=8}
 
@@ -156,10 +156,14 @@ C {devices/lab_pin.sym} 1140 1000 0 0 {name=l66 lab=qb}
 C {devices/lab_pin.sym} 1200 960 0 1 {name=l67 lab=VDD}
 C {devices/lab_pin.sym} 1200 1040 0 1 {name=l68 lab=VSS}
 N 1260 1000 1300 1000 {}
-N 1300 1000 1340 1000 {}
+N 1300 1000 1400 1000 {}
 C {devices/lab_pin.sym} 1300 1000 0 1 {name=l69 lab=dummyb}
-C {hagro_halfcells_inv.sym} 1400 1000 0 0 {name=XDM2 wn=1.5 wp=3}
-C {devices/lab_pin.sym} 1400 960 0 1 {name=l70 lab=VDD}
-C {devices/lab_pin.sym} 1400 1040 0 1 {name=l71 lab=VSS}
-C {devices/lab_pin.sym} 1460 1000 0 1 {name=l72 lab=dummy}
+C {hagro_halfcells_inv.sym} 1460 1000 0 0 {name=XDM2 wn=1.5 wp=3}
+C {devices/lab_pin.sym} 1460 960 0 1 {name=l70 lab=VDD}
+C {devices/lab_pin.sym} 1460 1040 0 1 {name=l71 lab=VSS}
+C {devices/lab_pin.sym} 1520 1000 0 1 {name=l72 lab=dummy}
 T {XDM1, XDM2: as the CLK buffer} 1140 1070 0 0 0.22 0.22 {layer=8}
+
+T {GATES} 1100 1140 0 0 0.5 0.5 {}
+T {hvt PMOS widths from 3.5 to 6 um are avoided. At ff and -40 C the kit's bins
+there give as little as half the drive per micron of their neighbours.} 1100 1190 0 0 0.25 0.25 {layer=8}
