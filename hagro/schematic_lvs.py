@@ -97,6 +97,17 @@ def value(text):
         return text
 
 
+def header(tokens):
+    """Ports in order, then parameters with their values normalized."""
+    normalized = []
+    for token in tokens:
+        if "=" in token:
+            key, text = token.split("=", 1)
+            token = f"{key.lower()}={value(text)}"
+        normalized.append(token)
+    return normalized
+
+
 def mosfets(elements):
     """Every MOSFET of a cell as (model, w, l, nf, m, ad, as, pd, ps)."""
     found = Counter()
@@ -117,8 +128,8 @@ def mosfets(elements):
 
 
 def compare_netlists(drawn_text, reference_text):
-    """Ports, parameters and MOSFET junction sizes of every subcircuit, which Netgen does not
-    compare. Returns a list of differences."""
+    """Differences in port order, subcircuit parameters and MOSFET sizes of every subcircuit.
+    The kit's Netgen setup matches ports by name and drops nf, ad, as, pd and ps."""
     drawn = subcircuits(drawn_text)
     reference = subcircuits(reference_text)
     problems = []
@@ -126,9 +137,7 @@ def compare_netlists(drawn_text, reference_text):
         side = "drawing" if name in drawn else "netlist"
         problems.append(f"subcircuit {name} only in the {side}")
     for name in sorted(set(drawn) & set(reference)):
-        drawn_header = [value(token) if "=" in token else token for token in drawn[name][0]]
-        reference_header = [value(token) if "=" in token else token for token in reference[name][0]]
-        if drawn_header != reference_header:
+        if header(drawn[name][0]) != header(reference[name][0]):
             problems.append(f"{name} header {' '.join(drawn[name][0])}, "
                             f"netlist has {' '.join(reference[name][0])}")
         drawn_mos = mosfets(drawn[name][1])

@@ -77,7 +77,8 @@ def test_a_size_missing_in_either_netlist_is_reported_from_both_sides():
 
 
 def test_port_order_is_compared():
-    drawn = text("schematic_drawn.spice").replace(".subckt cell VDD VSS A Y", ".subckt cell VSS VDD A Y")
+    drawn = text("schematic_drawn.spice").replace(".subckt cell VDD VSS A Y",
+                                                  ".subckt cell VSS VDD A Y")
     problems = schematic_lvs.compare_netlists(drawn, text("schematic_reference.spice"))
     assert problems == ["cell header VSS VDD A Y, netlist has VDD VSS A Y"]
 
