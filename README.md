@@ -217,6 +217,8 @@ The project needs these on the machine:
 - Magic 8.3, Netgen 1.5 and KLayout 0.30 for the drawn blocks. Debian 13 has no Magic package,
   so the machine must bring its own. The layout pictures need KLayout's Python module in
   `$PYTHON_EXE`.
+- xschem 3.4 for the schematics of the leaf cells in `xschem/`, netlisted with the kit's
+  xschemrc.
 - Python 3.11 or later. The Makefile installs pytest, numpy and matplotlib from PyPI into
   `build/venv`.
 
@@ -231,14 +233,15 @@ And while designing:
 
     make layout            # every drawn block from its script into build/layout/CELL.gds
     make png               # the layout pictures doc/layout_CELL.png
+    make xschem            # every schematic xschem/CELL.sch against spice/CELL.spice through Netgen
     make sim BENCH=trim CORNER=slow_cold   # one bench at one corner
     make signoff           # the whole sign-off of signoff/hagro.toml
     make jitter-transient  # the jitter calibration, outside CI
     make loop-delay VIEW=extracted         # the loop-delay table, outside CI
     make crossed           # the crossed corners, outside CI
 
-`.ci/run` runs `make test`, `make layout` and `signoff run` on every configuration in
-`signoff/`, and prints `signoff/pending`.
+`.ci/run` runs `make test`, `make layout`, `make xschem` and `signoff run` on every
+configuration in `signoff/`, and prints `signoff/pending`.
 
 ## Benches
 
