@@ -9,9 +9,12 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # blocks drawn by a script layout/CELL.tcl
 DRAWN := hagro_halfcells hagro_comparator
 
+# leaf cells with an xschem drawing xschem/CELL.sch
+SCHEMATICS := hagro_bias hagro_comparator hagro_halfcells hagro_dac hagro_trim
+
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all osc test sim signoff layout cosim png jitter-transient loop-delay crossed clean
+.PHONY: all osc test sim signoff layout cosim xschem png jitter-transient loop-delay crossed clean
 
 all: osc
 
@@ -47,10 +50,7 @@ layout:
 	    echo "layout: build/layout/$$cell.gds"; \
 	done
 
-# the modulator as the osc bench runs it in Icarus through d_cosim
-cosim:
-	@mkdir -p build/dsm
-	iverilog -g2012 -o build/dsm/hagro_dsm_osc.vvp -s hagro_dsm_osc benches/hagro_dsm_osc.v rtl/hagro_dsm.sv
+.PHONY: all osc test sim signoff layout cosim xschem png jitter-transient loop-delay crossed clean
 
 # the pictures doc/layout_CELL.png
 png: layout
