@@ -50,7 +50,14 @@ layout:
 	    echo "layout: build/layout/$$cell.gds"; \
 	done
 
-.PHONY: all osc test sim signoff layout cosim xschem png jitter-transient loop-delay crossed clean
+# the modulator as the osc bench runs it in Icarus through d_cosim
+cosim:
+	@mkdir -p build/dsm
+	iverilog -g2012 -o build/dsm/hagro_dsm_osc.vvp -s hagro_dsm_osc benches/hagro_dsm_osc.v rtl/hagro_dsm.sv
+
+# each drawing netlisted into build/xschem/CELL.spice and compared with spice/CELL.spice by Netgen
+xschem:
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m hagro.schematic_lvs $(SCHEMATICS)
 
 # the pictures doc/layout_CELL.png
 png: layout
