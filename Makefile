@@ -66,3 +66,29 @@ crossed: $(VENV)/ready layout
 
 clean:
 	rm -rf build
+
+# LOGIC
+FLOW_HOME ?= /opt/orfs/flow
+ORFS := env TMPDIR=/tmp HAGRO_ROOT=$(CURDIR) PDK_ROOT=$(PDK_ROOT) \
+    $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk
+
+.PHONY: dsm dsm-netlist dsm-gates flow
+
+# RTL testbench against the model's modulator
+dsm: $(VENV)/ready
+	python3 -m hagro.dsm_bench --folder build/dsm/rtl
+
+# synthesised netlist for d_cosim, from the stock flow's own synthesis
+dsm-netlist:
+	rm -rf build/dsm/orfs
+	$(ORFS) WORK_HOME=$(CURDIR)/build/dsm/orfs synth
+	cp build/dsm/orfs/results/sky130hd/hagro_dsm/base/1_2_yosys.v build/dsm/hagro_dsm.v
+
+# the same testbench on that netlist with the kit's functional cell models
+dsm-gates: $(VENV)/ready dsm-netlist
+	python3 -m hagro.dsm_bench --folder build/dsm/gates --netlist build/dsm/hagro_dsm.v
+
+# stock flow on sky130hd with the slack and violation figures, in build/flow
+flow: $(VENV)/ready
+	rm -rf build/flow
+	python3 -m hagro.flow_bench --folder build/flow
