@@ -83,8 +83,8 @@ nominal process of the other two corners.
 | model_code_step | at most 600 ppm | | | | no bench: the model is not built, pending |
 
 The jitter stretch row (5 ps) is missed wherever jitter exceeds 5 ps; it gates nothing. The
-logic's rows (modulator bench and reset, flow violations and slacks) have no design yet and
-stand in `signoff/pending`. The trim bench's coarse codes are 44 at tt, 8 at slow_cold and 111
+logic's rows (modulator bench and reset, flow violations and slacks) postdate that run, and
+their figures are under Logic. The trim bench's coarse codes are 44 at tt, 8 at slow_cold and 111
 at fast_hot (separate `signoff sim` runs on the same circuits and benches, which printed the
 figures above too), where mid fine code gives 15.996, 15.795 and 15.866 MHz at each corner's
 own supply and temperature; the osc, wakeup, pd and startup benches run at code 44, the
@@ -197,6 +197,59 @@ to 1.8 ns of it, on its extracted wiring (design review, R-6). The drift row, wh
 budget serves, is met at every corner (Results). The miss stands in `signoff/pending`
 (loop_delay).
 
+## Logic
+
+The modulator (`rtl/hagro_dsm.sv`) is the second-order error-feedback form of the architecture
+(Logic), and `hagro/dsm.py` is its bit-for-bit copy.
+
+| port | direction | function |
+|---|---|---|
+| CLK | in | the oscillator's clock; CODE changes after each rising edge |
+| RESET_N | in | asynchronous reset, active low; CODE goes to 128 and the error history clears |
+| FINE[9:0] | in | fine word, limited to 4..1015 inside |
+| CODE[7:0] | out | DAC code |
+
+The dsm bench (`python3 -m hagro.dsm_bench`) writes its vectors from `hagro.dsm.codes` and runs
+`benches/hagro_dsm_tb.sv` in Icarus. Each case starts from reset: the words 4, 5, 1014, 1015,
+0 and 1023 and five fractional words in the middle, 256 periods each, then a ramp over the whole
+word in both directions and 1,024 pseudo-random words (fixed seed). Every code is compared, and
+for every constant word the mean of the 256 codes must lie within 1/256 of a code of the
+limited word over 4. From reset the mean is exact for this modulator, so the check catches a
+modulator that the model copies wrongly (R-9). CODE is sampled at power-up with RESET_N
+asserted and before any edge, and at every reset with CLK stopped and with CLK running. A
+wrong reset code counts in failures and an X or Z bit in reset_unknowns.
+
+The flow bench (`python3 -m hagro.flow_bench`) takes the RTL through the stock OpenROAD flow on
+sky130hd (`flow/config.mk`, `flow/hagro_dsm.sdc`) in its own run folder. CLK reaches about
+22 MHz at fast_hot, so the SDC sets 40 ns. Both corners are loaded in the flow, slow
+(ss_100C_1v60) and fast (ff_n40C_1v95), with a 5% derate in the SDC and a hold margin of
+0.2 ns. The bench then times the final database in OpenSTA with one corner's Liberty at a
+time, the flow's extracted parasitics and the committed SDC, and fails on any check_setup
+warning. violations adds the detailed router's DRC markers, check_antennas' nets and
+signal nets without wires.
+
+Figures from `signoff sim signoff/hagro.toml dsm` and `... flow` on the commit that added
+them, with the CPU seconds (user and system) from `/usr/bin/time`:
+
+| bench | figures | CPU s |
+|---|---|---|
+| dsm | failures 0, reset_unknowns 0 (4,524 periods, 13 resets, 11 means) | 2 |
+| flow | violations 0; setup slack 22.65 ns slow, 29.04 fast; hold slack 0.416 ns slow, 0.194 fast | 227 |
+
+With the planted fault (`tests/faults/dsm_second_feedback_dropped.patch`) the dsm bench
+counted 2,697 failures, nine of them means.
+
+`make dsm-netlist` leaves the flow's synthesised netlist at `build/dsm/hagro_dsm.v` (68 cells,
+12 registers). Icarus compiles it with the kit's functional cell models:
+
+    iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s hagro_dsm -o hagro_dsm.vvp \
+        $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v \
+        $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v build/dsm/hagro_dsm.v
+
+The -s is needed because the model file holds every cell as a root. The registers then switch
+1 ns after CLK, and the gates take no time.
+`make dsm-gates` runs the dsm bench's vectors on this netlist.
+
 ## Crossed corners
 
 Each block's shortest bench was run once at nine crossed corners (ss hot, ff cold, ff at
@@ -236,6 +289,10 @@ And while designing:
     make jitter-transient  # the jitter calibration, outside CI
     make loop-delay VIEW=extracted         # the loop-delay table, outside CI
     make crossed           # the crossed corners, outside CI
+    make dsm               # the modulator's RTL testbench against the model
+    make dsm-netlist       # the modulator's synthesised netlist, build/dsm/hagro_dsm.v
+    make dsm-gates         # the same testbench on that netlist
+    make flow              # the modulator through the stock OpenROAD flow, in build/flow
 
 `.ci/run` runs `make test`, `make layout` and `signoff run` on every configuration in
 `signoff/`, and prints `signoff/pending`.
@@ -249,7 +306,8 @@ half-cells are simulated from their extracted layouts (capacitance only), the bi
 and the trim bank from their schematics. Frequency benches start from `.ic` on the latch and
 on X1 and X2, let V_C take its DC value, and drop the first two periods. The whole-circuit
 benches use ngspice's KLU solver. Every bench runs at reltol = 1e-4, the DAC's DC sweep at
-1e-6, and device bypass is left off (doc/failures.rst, Whole circuit).
+1e-6, and device bypass is left off (doc/failures.rst, Whole circuit). The logic's dsm and flow
+benches run once, at no corner (Logic).
 
 | bench | circuit and method | figures |
 |---|---|---|
@@ -376,7 +434,7 @@ The comparator and the half-cells are drawn and extracted, and every transistor 
 jitter on the calibrated estimate. The design is not signed off: `signoff run` ends SIGNOFF
 OPEN for `hagro` and `hagro_comparator` and SIGNOFF PASS for `hagro_halfcells`. Open are the
 comparator's own delay row (second attempt), the CPU budget of the sign-off, and the parts not
-built: the Python model, the delta-sigma modulator with its flow, the xschem views, the
-datasheet and two planted faults. The loop-delay budget (Loop delay) is missed as well, and the
+built: the Python model, the modulator in the osc run (d_cosim), the xschem views, the
+datasheet and the model's planted fault. The loop-delay budget (Loop delay) is missed as well, and the
 first stage's noise share at fast_hot and 125 C stands 2% above its budget. All of these stand
 in `signoff/pending`.
