@@ -1,4 +1,3 @@
-# Antenna and unrouted-net counts of the final database.
 read_db $::env(ODB)
 
 # ANTENNAS

@@ -1,4 +1,4 @@
-# One corner's Liberty alone, then the final database, its parasitics and the committed SDC.
+# ONE CORNER
 read_liberty $::env(LIBERTY)
 read_db $::env(ODB)
 read_sdc $::env(SDC)
