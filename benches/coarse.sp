@@ -21,30 +21,31 @@ Cw_vc vc 0 20f
 Cclk clk 0 50f
 
 * COARSE CODE COUNTER
-* Bit k toggles every 2^k slots of 120 ns, so slot n holds code n from 200 ns on.
-Vt0 t0_src 0 pulse(0 {vdd} 319.5n 1n 1n 119n 240n)
+* Bit k toggles every 2^k slots of 100 ns, so slot n holds code n from 200 ns on. The
+* longest discharge, code 127 at slow_cold, ends 79 ns into its slot.
+Vt0 t0_src 0 pulse(0 {vdd} 299.5n 1n 1n 99n 200n)
 Rt0 t0_src t0 1k
-Vt1 t1_src 0 pulse(0 {vdd} 439.5n 1n 1n 239n 480n)
+Vt1 t1_src 0 pulse(0 {vdd} 399.5n 1n 1n 199n 400n)
 Rt1 t1_src t1 1k
-Vt2 t2_src 0 pulse(0 {vdd} 679.5n 1n 1n 479n 960n)
+Vt2 t2_src 0 pulse(0 {vdd} 599.5n 1n 1n 399n 800n)
 Rt2 t2_src t2 1k
-Vt3 t3_src 0 pulse(0 {vdd} 1159.5n 1n 1n 959n 1920n)
+Vt3 t3_src 0 pulse(0 {vdd} 999.5n 1n 1n 799n 1600n)
 Rt3 t3_src t3 1k
-Vt4 t4_src 0 pulse(0 {vdd} 2119.5n 1n 1n 1919n 3840n)
+Vt4 t4_src 0 pulse(0 {vdd} 1799.5n 1n 1n 1599n 3200n)
 Rt4 t4_src t4 1k
-Vt5 t5_src 0 pulse(0 {vdd} 4039.5n 1n 1n 3839n 7680n)
+Vt5 t5_src 0 pulse(0 {vdd} 3399.5n 1n 1n 3199n 6400n)
 Rt5 t5_src t5 1k
-Vt6 t6_src 0 pulse(0 {vdd} 7879.5n 1n 1n 7679n 15360n)
+Vt6 t6_src 0 pulse(0 {vdd} 6599.5n 1n 1n 6399n 12800n)
 Rt6 t6_src t6 1k
 
 * DISCHARGE STARTS
 * A TRIP2 pulse 20 ns into each slot sets the latch, so cell 1 discharges.
-Vtrip2 trip2_src 0 pulse(0 {vdd} 220n 0.2n 0.2n 3n 120n)
+Vtrip2 trip2_src 0 pulse(0 {vdd} 220n 0.2n 0.2n 3n 100n)
 Rtrip2 trip2_src trip2 1k
 
 .ic v(xhc.q)=0 v(xhc.qb)={vdd} v(x1)={vdd}
 
-.tran 0.5n 15560n
+.tran 0.5n 13000n
 .control
 save trip1 trip2
 run

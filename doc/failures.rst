@@ -216,6 +216,14 @@ Whole circuit
   A frequency from three or four periods moves by up to about 0.07% for the same reason.
   No fix, because every such figure is far inside its limit, but a change of a bench is
   judged against this scatter.
+- **V_C started at code 0 under the modulator.** The first osc run with the modulator in
+  Icarus ran 0.8% slow at tt (15.871 MHz at a mean code of 128.43). d_cosim's outputs are
+  all low at the operating point, before Icarus has run, so the DAC's operating point was
+  that of code 0, and V_C then crept up through the tap resistance and the decap for the
+  whole record (0.589 V at the start, 0.629 V after 630 ns). The bench now carries CODE7
+  inverted out of Icarus and inverts it back with a kit inverter, so the operating point
+  sees the reset code 128, and RESET_N falls after time zero, because the kit's flip-flop
+  models ignore a reset level held from the start. The same run then gave 16.003 MHz.
 
 Run time
 --------
@@ -258,6 +266,19 @@ the last with both blocks extracted.
   wakeup and start-up decks, saved 11 to 25% but moved single discharges by up to 36 ps and
   the start-up figure from 462 to 570 ns at tt, and was not taken. Not yet fixed; listed in
   ``signoff/pending`` (cpu_budget).
+
+- **Parsing the kit for every whole-circuit run.** Timed on the osc deck at tt, ngspice
+  took 54 CPU seconds to read the kit and set up the whole circuit's 1,300 devices before
+  any analysis, against 26 s for a 260 ns transient after it. The trim bench ran each of
+  its 13 or so whole-circuit records as its own ngspice run, so about half its time went to
+  parsing. Its drift grid and fine-range runs now share one ngspice session for each
+  supply: the pins are driven from sources that the session alters, and ``option temp``
+  sets the temperature between runs. A session at 27 C then 125 C gave periods equal to
+  those of separate runs to every printed digit, and took 155 CPU seconds against 214 s for
+  two runs.
+- **Coarse bench slots.** Each code's slot went from 120 to 100 ns. The longest discharge,
+  code 127 at slow_cold, ends 79 ns into its slot, so the code still changes after the
+  trip. The largest step at slow_cold moved from 0.941% to 0.945%.
 
 Planted faults
 --------------

@@ -119,45 +119,80 @@ def record_ns(period):
     return math.ceil(round(RECORD_PERIODS * period * (1 + RECORD_MARGIN) * 1e9, 3)) + EDGE_MARGIN_NS
 
 
-def whole_deck(fine, coarse, stop_ns):
-    """The whole circuit started as in the osc bench."""
+def pin_levels(fine, coarse, vdd):
+    """Source name and level of every CODE and TRIM pin's driver."""
+    if not 0 <= fine <= 255 or not 0 <= coarse <= 127:
+        raise ValueError(f"codes out of range: fine {fine}, coarse {coarse}")
+    levels = {f"vpin_c{bit}": vdd if fine >> bit & 1 else 0.0 for bit in range(8)}
+    levels.update({f"vpin_t{bit}": vdd if coarse >> bit & 1 else 0.0 for bit in range(7)})
+    return levels
+
+
+def whole_deck(vdd, runs):
+    """The whole circuit started as in the osc bench, once for each run in one ngspice session.
+
+    Each run is (fine, coarse, temp, stop_ns) and writes STEM_INDEX.txt. The pins are driven
+    through 1 kohm from sources that the session alters between runs, and the temperature is
+    set by option temp, so the kit is parsed once for all of them.
+    """
+    first = pin_levels(runs[0][0], runs[0][1], vdd)
+    pins = "\n".join(f"{name} {name[5:]}_drive 0 {level:g}\nR{name[5:]} {name[5:]}_drive {name[5:]} 1k"
+                      for name, level in first.items())
+    steps = []
+    for index, (fine, coarse, temp, stop_ns) in enumerate(runs):
+        steps.append(f"* run {index}: fine {fine}, coarse {coarse}, {temp:g} C")
+        steps += [f"alter {name} dc={level:g}" for name, level in pin_levels(fine, coarse, vdd).items()]
+        steps += [f"option temp={temp:g}", f"tran 0.5n {stop_ns}n",
+                  f"wrdata STEM_{index}.txt v(clk)", "destroy all"]
+    body = "\n".join(steps)
     return f"""Vdd vdd 0 {{vdd}}
 Vpd pd 0 0
-{pin_sources(fine, coarse)}
+{pins}
 Xdut vdd 0 pd {CODES} {TRIMS} clk hagro
 Cclk clk 0 50f
 .ic v(xdut.xhc.q)={{vdd}} v(xdut.xhc.qb)=0 v(xdut.x1)={{vdd}} v(xdut.x2)={{vdd}}
 * KLU in place of Sparse 1.3 halves the run time
 .option klu
-.tran 0.5n {stop_ns}n
 .control
 save clk
-run
 set wr_singlescale
 set wr_vecnames
-wrdata STEM.txt v(clk)
+{body}
 .endc"""
 
 
-def whole_frequency(runner, fine, coarse, vdd, temp, expected_hz):
-    """Frequency of the whole circuit in Hz, over a record sized for expected_hz.
+def whole_frequencies(runner, vdd, points):
+    """Frequencies of the whole circuit in Hz at one supply, one for each point
+    (fine, coarse, temp, expected_hz), over records sized for expected_hz.
 
-    A circuit slower than the margin allows is run once more, over a record sized from the
+    A point slower than the margin allows is run once more, over a record sized from the
     edges that the first run found.
     """
-    stop_ns = record_ns(1 / expected_hz)
-    stem, _ = runner.run("whole", whole_deck(fine, coarse, stop_ns), vdd, temp)
-    table = runner.table(stem, ["v(clk)"])
-    edges = waveform.crossings(table["time"], table["v(clk)"], vdd / 2, "rise")
-    if len(edges) < SKIPPED_PERIODS + MEASURED_PERIODS + 1:
-        period = float(np.mean(np.diff(edges))) if len(edges) >= 2 else 2 / expected_hz
-        stop_ns = max(record_ns(period), 2 * stop_ns)
-        print(f"{stem}: {len(edges)} rising edges in {table['time'][-1] * 1e9:.0f} ns, "
-              f"run again over {stop_ns} ns")
-        stem, _ = runner.run("whole", whole_deck(fine, coarse, stop_ns), vdd, temp)
-        table = runner.table(stem, ["v(clk)"])
-    return waveform.frequency(table["time"], table["v(clk)"], vdd / 2, skip=SKIPPED_PERIODS,
-                              minimum=MEASURED_PERIODS)
+    runs = [(fine, coarse, temp, record_ns(1 / expected)) for fine, coarse, temp, expected in points]
+    stem, _ = runner.run("whole", whole_deck(vdd, runs), vdd, runs[0][2])
+    tables = [runner.table(f"{stem}_{index}", ["v(clk)"]) for index in range(len(runs))]
+
+    again = {}
+    for index, table in enumerate(tables):
+        edges = waveform.crossings(table["time"], table["v(clk)"], vdd / 2, "rise")
+        if len(edges) < SKIPPED_PERIODS + MEASURED_PERIODS + 1:
+            period = float(np.mean(np.diff(edges))) if len(edges) >= 2 else 2 / points[index][3]
+            stop_ns = max(record_ns(period), 2 * runs[index][3])
+            print(f"{stem}_{index}: {len(edges)} rising edges in {table['time'][-1] * 1e9:.0f} ns, "
+                  f"run again over {stop_ns} ns")
+            again[index] = runs[index][:3] + (stop_ns,)
+    if again:
+        stem, _ = runner.run("whole", whole_deck(vdd, list(again.values())), vdd, runs[0][2])
+        for order, index in enumerate(again):
+            tables[index] = runner.table(f"{stem}_{order}", ["v(clk)"])
+
+    return [waveform.frequency(table["time"], table["v(clk)"], vdd / 2, skip=SKIPPED_PERIODS,
+                               minimum=MEASURED_PERIODS) for table in tables]
+
+
+def whole_frequency(runner, fine, coarse, vdd, temp, expected_hz):
+    """Frequency of the whole circuit in Hz at one point."""
+    return whole_frequencies(runner, vdd, [(fine, coarse, temp, expected_hz)])[0]
 
 
 # DAC ALONE

@@ -16,6 +16,11 @@ PREDICTION_MARGIN = 0.0015
 FINE_SPAN = 0.06  # expected fine range on either side, for the record length
 
 
+def grid_name(temp, vdd):
+    """Figure name of one drift grid point, as grid_m40c_1v62_mhz."""
+    return f"grid_{'m' if temp < 0 else ''}{abs(temp):g}c_{vdd:.2f}".replace(".", "v") + "_mhz"
+
+
 def coarse_search(runner):
     """Core-only ramp search at 1.8 V and 27 C, fine code at mid scale.
 
@@ -80,20 +85,28 @@ def main():
         print(f"coarse code {coarse}, seeded at {seed} by the core ramp search; "
               + ", ".join(f"code {code}: {freq / 1e6:.4f} MHz" for code, freq in sorted(confirmed.items())))
 
-        # drift at fixed codes
+        # drift at fixed codes and the fine range at the corner, one session for each supply
         vdd, temp = runner.vdd, runner.temp
         trimmed = confirmed[coarse]
         grid = {(TRIM_TEMP, TRIM_VDD): trimmed}
+        wanted = {}
         for point in GRID + [(temp, vdd)]:
             if point not in grid:
-                grid[point] = sim.whole_frequency(runner, MID_CODE, coarse, point[1], point[0], trimmed)
+                wanted[point + (MID_CODE,)] = trimmed
+        wanted[(temp, vdd, 0)] = trimmed * (1 - FINE_SPAN)
+        wanted[(temp, vdd, 255)] = trimmed * (1 + FINE_SPAN)
+        fine = {}
+        for supply in sorted({key[1] for key in wanted}):
+            keys = [key for key in wanted if key[1] == supply]
+            points = [(key[2], coarse, key[0], wanted[key]) for key in keys]
+            for key, freq in zip(keys, sim.whole_frequencies(runner, supply, points)):
+                if key[2] == MID_CODE:
+                    grid[key[:2]] = freq
+                else:
+                    fine[key[2]] = freq
         drift = waveform.peak_to_peak_pct([grid[point] for point in GRID], trimmed)
         print("grid " + ", ".join(f"{point[0]} C {point[1]} V: {grid[point] / 1e6:.4f} MHz" for point in GRID))
-
-        # fine range at the corner
-        mid = grid[(temp, vdd)]
-        low = sim.whole_frequency(runner, 0, coarse, vdd, temp, mid * (1 - FINE_SPAN))
-        high = sim.whole_frequency(runner, 255, coarse, vdd, temp, mid * (1 + FINE_SPAN))
+        mid, low, high = grid[(temp, vdd)], fine[0], fine[255]
     except (SimulationError, WaveformError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
@@ -105,6 +118,8 @@ def main():
     sim.figure("fine_down_pct", (mid - low) / mid * 100)
     sim.figure("fine_up_pct", (high - mid) / mid * 100)
     sim.figure("drift_pkpk_pct", drift)
+    for point in GRID:
+        sim.figure(grid_name(*point), grid[point] / 1e6)
     return 0
 
 

@@ -10,24 +10,41 @@ VDD = 1.8
 
 
 class SquareRunner:
-    """Stands in for sim.Runner: each whole-circuit deck gives a square CLK of the period that
-    period_of returns for its pins, first rising one period after the start, as long as the
-    deck's .tran asks."""
+    """Stands in for sim.Runner: each run of a whole-circuit session gives a square CLK of the
+    period that period_of returns for its pins, first rising one period after the start, as
+    long as the run's tran asks."""
 
     def __init__(self, folder, period_of):
         self.folder = folder
         self.period_of = period_of
         self.stops = []
         self.codes = []
+        self.temps = []
+        self.sessions = 0
 
     def run(self, name, body, vdd, temp):
-        stop = float(re.search(r"^\.tran 0\.5n (\d+)n$", body, re.M).group(1)) * 1e-9
-        fine = sum(1 << bit for bit in range(8) if f"Rc{bit} hi" in body)
-        coarse = sum(1 << bit for bit in range(7) if f"Rt{bit} hi" in body)
-        period = self.period_of(fine, coarse)
-        stem = f"{len(self.stops):02d}_{name}"
-        self.stops.append(stop)
-        self.codes.append(coarse)
+        stem = f"{self.sessions:02d}_{name}"
+        self.sessions += 1
+        levels = dict(re.findall(r"^(vpin_\w+) \w+ 0 (\S+)$", body, re.M))
+        for line in body.splitlines():
+            words = line.split()
+            if words[:1] == ["alter"]:
+                levels[words[1]] = words[2].removeprefix("dc=")
+            elif words[:1] == ["option"]:
+                temp = float(words[1].removeprefix("temp="))
+            elif words[:1] == ["tran"]:
+                stop = float(words[2].removesuffix("n")) * 1e-9
+            elif words[:1] == ["wrdata"]:
+                def code(prefix, bits):
+                    return sum(1 << bit for bit in range(bits) if float(levels[f"vpin_{prefix}{bit}"]) > 0)
+                fine, coarse = code("c", 8), code("t", 7)
+                self.stops.append(stop)
+                self.codes.append(coarse)
+                self.temps.append(temp)
+                self.write(words[1].replace("STEM", stem), self.period_of(fine, coarse), stop)
+        return stem, ""
+
+    def write(self, name, period, stop):
         time = [0.0]
         value = [VDD]
         edge = period / 2
@@ -38,8 +55,7 @@ class SquareRunner:
         time.append(stop)
         value.append(value[-1])
         rows = [" time v(clk)"] + [f" {t:.12e} {v:.6e}" for t, v in zip(time, value)]
-        (self.folder / f"{stem}.txt").write_text("\n".join(rows) + "\n")
-        return stem, ""
+        (self.folder / name).write_text("\n".join(rows) + "\n")
 
     def table(self, stem, names):
         return waveform.read_table(self.folder / f"{stem}.txt", names)
@@ -75,11 +91,35 @@ def test_whole_frequency_without_clock_fails(tmp_path):
     assert len(runner.stops) == 2
 
 
+def test_whole_frequencies_share_one_session(tmp_path):
+    # unequal periods in both orders of the points, each point at its own codes and temperature
+    def period(fine, coarse):
+        return 62.5e-9 * (1 + 0.001 * (fine - 128)) * (1 + 0.01 * (coarse - 40))
+
+    for points in ([(0, 40, -40, 13e6), (255, 41, 125, 13e6)], [(255, 41, 125, 13e6), (0, 40, -40, 13e6)]):
+        runner = SquareRunner(tmp_path, period)
+        freqs = sim.whole_frequencies(runner, VDD, points)
+        assert runner.sessions == 1
+        assert runner.temps == [point[2] for point in points]
+        for (fine, coarse, _, _), freq in zip(points, freqs):
+            assert freq == pytest.approx(1 / period(fine, coarse), rel=1e-6)
+
+
+def test_whole_deck_sets_every_pin_and_temperature():
+    deck = sim.whole_deck(1.62, [(0b10000001, 0b0100101, -40, 400), (128, 0, 125, 500)])
+    assert "vpin_c0 c0_drive 0 1.62" in deck and "vpin_c1 c1_drive 0 0" in deck
+    assert "vpin_t5 t5_drive 0 1.62" in deck and "vpin_t6 t6_drive 0 0" in deck
+    second = deck[deck.index("* run 1"):]
+    assert "alter vpin_c7 dc=1.62" in second and "alter vpin_c0 dc=0" in second
+    assert "option temp=125" in second and "tran 0.5n 500n" in second
+    assert "wrdata STEM_1.txt v(clk)" in second
+
+
 def test_whole_frequency_garbled_table_fails(tmp_path):
     class Garbled(SquareRunner):
         def run(self, name, body, vdd, temp):
             stem, log = super().run(name, body, vdd, temp)
-            path = self.folder / f"{stem}.txt"
+            path = self.folder / f"{stem}_0.txt"
             path.write_text(path.read_text().replace("e-", "x-", 1))
             return stem, log
 
@@ -146,3 +186,9 @@ def test_confirm_stops_at_the_run_limit(tmp_path):
     best, measured = trim.confirm(runner, 44, dict(halves), 0.63)
     assert len(measured) == trim.CONFIRM_RUNS
     assert best == 41 and np.all(np.diff(sorted(measured)) == 1)
+
+
+def test_grid_names_carry_sign_and_supply():
+    assert trim.grid_name(-40, 1.62) == "grid_m40c_1v62_mhz"
+    assert trim.grid_name(125, 1.98) == "grid_125c_1v98_mhz"
+    assert trim.grid_name(27, 1.8) == "grid_27c_1v80_mhz"
