@@ -28,17 +28,21 @@ def _number(name, value):
 class Parameters:
     """The model at one supply and temperature.
 
-    alpha holds V_C / VDD for every fine code. rc holds the mean R C of the two cells at the
-    two coarse codes in coarse, and is linear in the code between and beyond them. t_loop is
-    the mean loop delay of the two cells, and vc_tau the time constant of V_C's pole (tap
-    resistance and decap), all in seconds.
+    alpha holds V_C / VDD for every fine code. rc and t_loop hold the means of the two cells
+    at the two coarse codes in coarse, and both are linear in the code between and beyond
+    them. vc_tau is the time constant of V_C's pole (tap resistance and decap). Times are in
+    seconds.
+
+    t_loop moves with the coarse code because the comparator's delay past its first-stage
+    pole grows with the time the ramp takes to overdrive it. At slow_cold it spans 0.6 ns
+    over the bank, so one t_loop for every code would put up to 1% into the period.
     """
     vdd: float
     temp: float
     alpha: tuple
     coarse: tuple
     rc: tuple
-    t_loop: float
+    t_loop: tuple
     vc_tau: float
 
     def __post_init__(self):
@@ -59,7 +63,7 @@ class Parameters:
         set_(self, "alpha", alpha)
 
         pairs = []
-        for name in ("coarse", "rc"):
+        for name in ("coarse", "rc", "t_loop"):
             try:
                 pair = tuple(_number(name, each) for each in getattr(self, name))
             except TypeError:
@@ -67,7 +71,7 @@ class Parameters:
             if len(pair) != 2:
                 raise ModelError(f"{name} holds {len(pair)} values, not 2")
             pairs.append(pair)
-        coarse, rc = pairs
+        coarse, rc, t_loop = pairs
         if not all(each.is_integer() and 0 <= each < COARSE_CODES for each in coarse):
             raise ModelError(f"coarse codes {coarse} are not codes of the bank")
         if coarse[0] == coarse[1]:
@@ -75,12 +79,14 @@ class Parameters:
         if not all(each > 0 for each in rc):
             raise ModelError("R C is not positive")
         set_(self, "coarse", tuple(int(each) for each in coarse))
+        if not all(each >= 0 for each in t_loop):
+            raise ModelError("t_loop is negative")
         set_(self, "rc", rc)
+        set_(self, "t_loop", t_loop)
 
-        set_(self, "t_loop", _number("t_loop", self.t_loop))
         set_(self, "vc_tau", _number("vc_tau", self.vc_tau))
-        if self.t_loop < 0 or self.vc_tau < 0:
-            raise ModelError("t_loop and vc_tau must not be negative")
+        if self.vc_tau < 0:
+            raise ModelError("vc_tau is negative")
 
     @classmethod
     def from_mapping(cls, mapping):
@@ -109,17 +115,26 @@ def _coarse(code):
 
 # HALF PERIOD
 
+def _linear(params, pair, coarse):
+    (low, high), (at_low, at_high) = params.coarse, pair
+    return at_low + (at_high - at_low) * (_coarse(coarse) - low) / (high - low)
+
+
 def rc(params, coarse):
     """Mean R C of the two cells at a coarse code."""
-    (low, high), (rc_low, rc_high) = params.coarse, params.rc
-    return rc_low + (rc_high - rc_low) * (_coarse(coarse) - low) / (high - low)
+    return _linear(params, params.rc, coarse)
+
+
+def t_loop(params, coarse):
+    """Mean loop delay of the two cells at a coarse code."""
+    return _linear(params, params.t_loop, coarse)
 
 
 def half_period(params, alpha, coarse):
     """t_loop + R C ln(1 / alpha), for one cell."""
     if not 0 < alpha < 1:
         raise ModelError(f"alpha {alpha:g} lies outside 0 to 1")
-    return params.t_loop + rc(params, coarse) * math.log(1 / alpha)
+    return t_loop(params, coarse) + rc(params, coarse) * math.log(1 / alpha)
 
 
 def frequency(params, fine, coarse):
@@ -157,7 +172,7 @@ def periods(params, words, coarse):
     codes = dsm.codes(list(words))
     if not codes:
         raise ModelError("no fine words")
-    loop, slope_rc = params.t_loop, rc(params, coarse)
+    loop, slope_rc = t_loop(params, coarse), rc(params, coarse)
     level = params.alpha[codes[0]]
     out = np.empty(len(codes))
     for index, code in enumerate(codes):

@@ -144,10 +144,11 @@ def ramp_half_period(table, cell, vdd, name):
 
 
 def core_parameters(runner, points, alphas, cells):
-    """R C at both ends of the coarse bank and t_loop at each point, from two ramps of every
+    """R C and t_loop at both ends of the coarse bank at each point, from two ramps of every
     cell at each end, with V_C at the taps of the fine range's two ends.
 
-    Returns {point: (rc pair, t_loop, per-cell fits)}, the fits as {(cell, coarse): (rc, t_loop)}.
+    Returns {point: (rc pair, t_loop pair, per-cell fits)}, the fits as
+    {(cell, coarse): (rc, t_loop)}.
     """
     settings = []
     for point in points:
@@ -173,10 +174,9 @@ def core_parameters(runner, points, alphas, cells):
                 first, second = (halves[point, coarse, vref, cell] for vref in vrefs)
                 rc = (first - second) / (logs[0] - logs[1])
                 fits[cell, coarse] = (rc, first - rc * logs[0])
-        rc_pair = tuple(sum(fits[cell, coarse][0] for cell in cells) / len(cells)
-                        for coarse in COARSE_ENDS)
-        t_loop = sum(fit[1] for fit in fits.values()) / len(fits)
-        found[point] = (rc_pair, t_loop, fits)
+        rc_pair, loop_pair = (tuple(sum(fits[cell, coarse][index] for cell in cells) / len(cells)
+                                    for coarse in COARSE_ENDS) for index in (0, 1))
+        found[point] = (rc_pair, loop_pair, fits)
     return found
 
 
@@ -193,12 +193,12 @@ def measure(runner, cells):
     cores = core_parameters(runner, points, alphas, cells)
     params = {}
     for point in points:
-        rc_pair, t_loop, fits = cores[point]
+        rc_pair, loop_pair, fits = cores[point]
         print(f"{point[0]:g} V {point[1]:g} C: " + ", ".join(
             f"cell {cell} code {coarse}: rc {fit[0] * 1e9:.4f} ns, t_loop {fit[1] * 1e9:.4f} ns"
             for (cell, coarse), fit in sorted(fits.items())))
         params[point] = model.Parameters(vdd=point[0], temp=point[1], alpha=alphas[point],
-                                         coarse=COARSE_ENDS, rc=rc_pair, t_loop=t_loop,
+                                         coarse=COARSE_ENDS, rc=rc_pair, t_loop=loop_pair,
                                          vc_tau=dac[point][1])
     coarse = model.closest_coarse(params[trim_point], trim.MID_CODE, trim.TARGET_HZ)
     return params[trim_point], params[corner], coarse
@@ -224,7 +224,7 @@ def main():
 
     sim.figure("coarse_code", coarse)
     sim.figure("rc_ns", model.rc(params, coarse) * 1e9)
-    sim.figure("t_loop_ns", params.t_loop * 1e9)
+    sim.figure("t_loop_ns", model.t_loop(params, coarse) * 1e9)
     sim.figure("vc_tau_ns", params.vc_tau * 1e9)
     for code in (0, trim.MID_CODE, 255):
         sim.figure(f"alpha_{code}", params.alpha[code])

@@ -9,7 +9,7 @@ from hagro.model import ModelError
 UNIFORM = [0.33 + 0.04 * code / 255 for code in range(256)]
 
 
-def params(alpha=UNIFORM, coarse=(10, 30), rc=(20e-9, 30e-9), t_loop=2e-9, vc_tau=0.0):
+def params(alpha=UNIFORM, coarse=(10, 30), rc=(20e-9, 30e-9), t_loop=(2e-9, 2e-9), vc_tau=0.0):
     return model.Parameters(vdd=1.8, temp=27, alpha=alpha, coarse=coarse, rc=rc, t_loop=t_loop,
                             vc_tau=vc_tau)
 
@@ -28,6 +28,15 @@ def test_frequency_by_hand():
     assert model.frequency(params(alpha), 128, 20) == pytest.approx(1 / 54e-9, rel=1e-9)
     # one coarse code beyond the upper code adds 0.5 ns of R C
     assert model.frequency(params(alpha), 128, 31) == pytest.approx(1 / 2 / (2e-9 + 30.5e-9), rel=1e-9)
+
+
+def test_loop_delay_follows_the_coarse_code():
+    alpha = list(UNIFORM)
+    alpha[128] = math.exp(-1)
+    slower = params(alpha, t_loop=(2e-9, 3e-9))
+    assert model.t_loop(slower, 20) == pytest.approx(2.5e-9)
+    assert model.frequency(slower, 128, 20) == pytest.approx(1 / 55e-9, rel=1e-9)
+    assert model.frequency(slower, 128, 0) == pytest.approx(1 / 2 / (1.5e-9 + 15e-9), rel=1e-9)
 
 
 def test_closest_coarse_code():
@@ -99,7 +108,8 @@ def test_unknown_parameter_fails():
     {"coarse": (10, 128)},
     {"coarse": (10, 20.5)},
     {"t_loop": None},
-    {"t_loop": -1e-9},
+    {"t_loop": 2e-9},
+    {"t_loop": (2e-9, -1e-9)},
     {"vc_tau": "fast"},
     {"vdd": 0},
 ])

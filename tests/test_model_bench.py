@@ -12,6 +12,7 @@ POLE_HZ = 700e3
 T_LOOP = {1: 3.7e-9, 2: 3.8e-9}
 RC_BASE = {1: 18.6e-9, 2: 18.8e-9}
 RC_PER_CODE = 0.17e-9
+LOOP_PER_CODE = 4e-12
 
 
 def tap_alpha(code, temp):
@@ -90,7 +91,7 @@ class BlockRunner:
                 edges = {}
                 for cell in cells:
                     rc = RC_BASE[cell] + RC_PER_CODE * coarse
-                    trip = start + T_LOOP[cell] + rc * math.log(vdd / vref)
+                    trip = start + T_LOOP[cell] + LOOP_PER_CODE * coarse + rc * math.log(vdd / vref)
                     start_node, trip_node = model_bench.trip_nodes(cell)
                     edges[start_node] = [start]
                     edges[trip_node] = [] if cell == self.lost_trip else [trip]
@@ -123,7 +124,7 @@ def test_parameters_at_two_points(tmp_path):
     assert corner.alpha[0] == pytest.approx(tap_alpha(0, -40), rel=1e-8)
     assert corner.alpha[255] == pytest.approx(tap_alpha(255, -40), rel=1e-8)
     assert corner.vc_tau == pytest.approx(1 / (2 * math.pi * POLE_HZ), rel=0.01)
-    assert corner.t_loop == pytest.approx(3.75e-9, abs=5e-13)
+    assert corner.t_loop == pytest.approx((3.75e-9, 3.75e-9 + 127 * LOOP_PER_CODE), abs=5e-13)
     assert corner.rc[0] == pytest.approx(18.7e-9, rel=1e-4)
     assert corner.rc[1] == pytest.approx(18.7e-9 + 127 * RC_PER_CODE, rel=1e-4)
     assert coarse == model.closest_coarse(trimmed, 128, 16e6)
@@ -133,7 +134,7 @@ def test_one_cell_at_the_trim_point(tmp_path):
     runner = BlockRunner(tmp_path)
     trimmed, corner, _ = model_bench.measure(runner, cells=(1,))
     assert trimmed == corner
-    assert corner.t_loop == pytest.approx(T_LOOP[1], abs=5e-13)
+    assert corner.t_loop == pytest.approx((T_LOOP[1], T_LOOP[1] + 127 * LOOP_PER_CODE), abs=5e-13)
     assert corner.rc[0] == pytest.approx(RC_BASE[1], rel=1e-4)
 
 
