@@ -12,7 +12,7 @@ RAMP_CODES = (0, 255)  # V_C of the two ramps, at the ends of the fine range
 RAMP_STOP_NS = 150
 RAMP_START_NS = 20
 # V_C may differ from its tap by the leakage of the off gates times the on path's resistance.
-# A few uV is expected at 125 C, and one LSB is about 330 uV.
+# It was 1.2 uV at fast_hot, where one LSB is 350 uV.
 VC_TOLERANCE = 20e-6
 POLE_BAND = "dec 20 1k 1g"
 
@@ -40,7 +40,7 @@ def dac_deck(points):
     lines = []
     for number, point in enumerate(points):
         lines += change_point(point, points[0])
-        lines += ["op", f"echo point {number}", f"print v(vc) {taps}",
+        lines += ["op", f"echo dac_point {number}", f"print v(vc) {taps}",
                   f"ac {POLE_BAND}", f"wrdata STEM_pole{number}.txt mag(v(vc))"]
     control = "\n".join(lines)
     return f"""Vdd vdd 0 {{vdd}}
@@ -56,9 +56,10 @@ set wr_vecnames
 
 
 def dac_parameters(runner, points):
-    """alpha for every code and V_C's time constant, at each (vdd, temp) point."""
+    """alpha for every code, V_C's time constant and its source resistance at mid code, at
+    each (vdd, temp) point."""
     stem, log = runner.run("dac", dac_deck(points), *points[0])
-    sections = log.split("point ")
+    sections = log.split("dac_point ")
     if len(sections) != len(points) + 1:
         raise SimulationError(f"{stem}: {len(sections) - 1} operating points printed, "
                               f"{len(points)} expected")
@@ -76,7 +77,8 @@ def dac_parameters(runner, points):
         pole = waveform.read_table(runner.folder / f"{stem}_pole{number}.txt", ["mag(v(vc))"],
                                    "frequency")
         corner = noise.corner_frequency(pole["frequency"], pole["mag(v(vc))"])
-        found[point] = ([tap / vdd for tap in taps], 1 / (2 * math.pi * corner))
+        found[point] = ([tap / vdd for tap in taps], 1 / (2 * math.pi * corner),
+                        float(pole["mag(v(vc))"][0]))
     return found
 
 
@@ -84,12 +86,18 @@ def dac_parameters(runner, points):
 
 def core_cell(cell):
     """Bias, comparator, half-cells and trim bank of one cell, V_C from the shared source
-    through 1 kohm. A pulse on the other cell's TRIP starts one discharge of this cell."""
+    through the DAC's own resistance and decap. A pulse on the other cell's TRIP starts one
+    discharge of this cell.
+
+    The comparator's input pair pulls V_C down by several mV as the ramp nears it, which the
+    DAC's decap holds until the trip. Through 1 kohm the dip was half as deep at fast_hot, and
+    the half period 0.6% shorter than in the whole circuit."""
     other = 3 - cell
     prefix = f"c{cell}_"
     discharging = "{vdd}" if cell == 2 else "0"
     holding = "0" if cell == 2 else "{vdd}"
-    return f"""Rref{cell} vref_src {prefix}vc 1k
+    return f"""Rref{cell} vref_src {prefix}vc {{vc_ohms}}
+Cref{cell} {prefix}vc 0 {{vc_farads}}
 Cw_vc{cell} {prefix}vc 0 20f
 Xbias{cell} vdd 0 pd {prefix}vbp {prefix}vbn hagro_bias
 Xcmp{cell} vdd 0 {prefix}x{cell} {prefix}vc {prefix}trip{cell} {prefix}vbp {prefix}vbn hagro_comparator
@@ -108,20 +116,26 @@ def trip_nodes(cell):
 
 
 def ramp_deck(settings, cells):
-    """Core ramps of the given cells, one transient for each (point, coarse, ramp V_C)."""
+    """Core ramps of the given cells, one transient for each (point, coarse, V_C, V_C's
+    source resistance, its decap).
+
+    Supply, V_C, trim bits and temperature change between the transients inside one run,
+    because each ngspice run spends seconds parsing the kit.
+    """
     saved = [node for cell in cells for node in trip_nodes(cell)]
     trims = "\n".join(f"Vt{bit} t{bit} 0 {{b{bit} * vdd}}" for bit in range(7))
     defaults = " ".join(f"b{bit}=0" for bit in range(7))
     lines = [f"save {' '.join(saved)}", "set wr_singlescale", "set wr_vecnames"]
-    for number, ((vdd, temp), coarse, vref) in enumerate(settings):
+    for number, ((vdd, temp), coarse, vref, ohms, farads) in enumerate(settings):
         # alterparam takes one parameter per line
-        lines += [f"alterparam vdd={vdd:g}", f"alterparam vref={vref:.6f}"]
+        lines += [f"alterparam vdd={vdd:g}", f"alterparam vref={vref:.6f}",
+                  f"alterparam vc_ohms={ohms:.6g}", f"alterparam vc_farads={farads:.6g}"]
         lines += [f"alterparam b{bit}={coarse >> bit & 1}" for bit in range(7)]
         lines += ["reset", f"option temp={temp:g}", "run",
                   f"wrdata STEM_ramp{number}.txt {' '.join(f'v({node})' for node in saved)}"]
     control = "\n".join(lines)
     cores = "\n".join(core_cell(cell) for cell in cells)
-    return f""".param vref=0.6 {defaults}
+    return f""".param vref=0.6 vc_ohms=1k vc_farads=1p {defaults}
 Vdd vdd 0 {{vdd}}
 Vpd pd 0 0
 {trims}
@@ -134,6 +148,7 @@ Vref vref_src 0 {{vref}}
 
 
 def ramp_half_period(table, cell, vdd, name):
+    """Time from the start pulse to the cell's trip, in seconds."""
     start_node, trip_node = trip_nodes(cell)
     start = waveform.crossings(table["time"], table[f"v({start_node})"], vdd / 2, "rise")
     stop = waveform.crossings(table["time"], table[f"v({trip_node})"], vdd / 2, "rise")
@@ -143,35 +158,36 @@ def ramp_half_period(table, cell, vdd, name):
     return float(stop[0] - start[0])
 
 
-def core_parameters(runner, points, alphas, cells):
+def core_parameters(runner, points, dac, cells):
     """R C and t_loop at both ends of the coarse bank at each point, from two ramps of every
-    cell at each end, with V_C at the taps of the fine range's two ends.
+    cell at each end, with V_C at the taps of the fine range's two ends, from the DAC's
+    resistance and decap at mid code.
 
     Returns {point: (rc pair, t_loop pair, per-cell fits)}, the fits as
     {(cell, coarse): (rc, t_loop)}.
     """
+    ramps = [(point, coarse, code) for point in points for coarse in COARSE_ENDS
+             for code in RAMP_CODES]
     settings = []
-    for point in points:
-        for coarse in COARSE_ENDS:
-            for code in RAMP_CODES:
-                settings.append((point, coarse, alphas[point][code] * point[0]))
+    for point, coarse, code in ramps:
+        alpha, tau, ohms = dac[point]
+        settings.append((point, coarse, alpha[code] * point[0], ohms, tau / ohms))
     stem, _ = runner.run("ramps", ramp_deck(settings, cells), *points[0])
     saved = [f"v({node})" for cell in cells for node in trip_nodes(cell)]
     halves = {}
-    for number, (point, coarse, vref) in enumerate(settings):
-        table = runner.table(f"{stem}_ramp{number}", saved)
+    for number, (point, coarse, code) in enumerate(ramps):
+        name = f"{stem}_ramp{number}"
+        table = runner.table(name, saved)
         for cell in cells:
-            halves[point, coarse, vref, cell] = ramp_half_period(table, cell, point[0],
-                                                                 f"{stem}_ramp{number}")
+            halves[point, coarse, code, cell] = ramp_half_period(table, cell, point[0], name)
 
     found = {}
     for point in points:
-        logs = [math.log(1 / alphas[point][code]) for code in RAMP_CODES]
-        vrefs = [alphas[point][code] * point[0] for code in RAMP_CODES]
+        logs = [math.log(1 / dac[point][0][code]) for code in RAMP_CODES]
         fits = {}
         for coarse in COARSE_ENDS:
             for cell in cells:
-                first, second = (halves[point, coarse, vref, cell] for vref in vrefs)
+                first, second = (halves[point, coarse, code, cell] for code in RAMP_CODES)
                 rc = (first - second) / (logs[0] - logs[1])
                 fits[cell, coarse] = (rc, first - rc * logs[0])
         rc_pair, loop_pair = (tuple(sum(fits[cell, coarse][index] for cell in cells) / len(cells)
@@ -189,15 +205,14 @@ def measure(runner, cells):
     points = [trim_point] + ([corner] if corner != trim_point else [])
 
     dac = dac_parameters(runner, points)
-    alphas = {point: dac[point][0] for point in points}
-    cores = core_parameters(runner, points, alphas, cells)
+    cores = core_parameters(runner, points, dac, cells)
     params = {}
     for point in points:
         rc_pair, loop_pair, fits = cores[point]
         print(f"{point[0]:g} V {point[1]:g} C: " + ", ".join(
             f"cell {cell} code {coarse}: rc {fit[0] * 1e9:.4f} ns, t_loop {fit[1] * 1e9:.4f} ns"
             for (cell, coarse), fit in sorted(fits.items())))
-        params[point] = model.Parameters(vdd=point[0], temp=point[1], alpha=alphas[point],
+        params[point] = model.Parameters(vdd=point[0], temp=point[1], alpha=dac[point][0],
                                          coarse=COARSE_ENDS, rc=rc_pair, t_loop=loop_pair,
                                          vc_tau=dac[point][1])
     coarse = model.closest_coarse(params[trim_point], trim.MID_CODE, trim.TARGET_HZ)

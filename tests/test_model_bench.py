@@ -42,10 +42,12 @@ class BlockRunner:
         self.vc_offset = vc_offset
         self.lost_trip = lost_trip
         self.names = []
+        self.bodies = []
 
     def run(self, name, body, vdd, temp):
         stem = f"{len(self.names):02d}_{name}"
         self.names.append(name)
+        self.bodies.append(body)
         body = body.replace("STEM", stem)
         if name == "dac":
             return stem, self.dac(body, vdd, temp)
@@ -128,6 +130,11 @@ def test_parameters_at_two_points(tmp_path):
     assert corner.rc[0] == pytest.approx(18.7e-9, rel=1e-4)
     assert corner.rc[1] == pytest.approx(18.7e-9 + 127 * RC_PER_CODE, rel=1e-4)
     assert coarse == model.closest_coarse(trimmed, 128, 16e6)
+    # V_C reaches each ramp through the DAC's own resistance and decap
+    ramps = runner.bodies[1]
+    assert ramps.count("alterparam vc_ohms=20000\n") == 8
+    farads = [float(value) for value in re.findall(r"alterparam vc_farads=(\S+)", ramps)]
+    assert farads == [pytest.approx(1 / (2 * math.pi * POLE_HZ) / 20e3, rel=0.01)] * 8
 
 
 def test_one_cell_at_the_trim_point(tmp_path):
@@ -153,7 +160,7 @@ def test_missing_operating_point_fails(tmp_path):
     dac = runner.dac
 
     def one_point(body, vdd, temp):
-        return re.sub(r"point 1\n.*", "", dac(body, vdd, temp), flags=re.S)
+        return re.sub(r"dac_point 1\n.*", "", dac(body, vdd, temp), flags=re.S)
 
     runner.dac = one_point
     with pytest.raises(SimulationError, match="1 operating points printed, 2 expected"):
