@@ -33,9 +33,11 @@ class Parameters:
     them. vc_tau is the time constant of V_C's pole (tap resistance and decap). Times are in
     seconds.
 
-    t_loop moves with the coarse code because the comparator's delay past its first-stage
-    pole grows with the time the ramp takes to overdrive it. At slow_cold it spans 0.6 ns
-    over the bank, so one t_loop for every code would put up to 1% into the period.
+    rc and t_loop are the slope and intercept of the half period against ln(1 / alpha), so
+    a comparator delay that moves with V_C goes into both. t_loop also moves with the coarse
+    code, because that delay depends on the ramp's slope at the trip. Over the bank it moved
+    by +0.5 ns at slow_cold and -1.0 ns at fast_hot, so one t_loop for every code would put
+    up to 1% into the period.
     """
     vdd: float
     temp: float

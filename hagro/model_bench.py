@@ -91,7 +91,7 @@ def core_cell(cell):
 
     The comparator's input pair pulls V_C down by several mV as the ramp nears it, which the
     DAC's decap holds until the trip. Through 1 kohm the dip was half as deep at fast_hot, and
-    the half period 0.6% shorter than in the whole circuit."""
+    the half period about 0.5% shorter than in the whole circuit."""
     other = 3 - cell
     prefix = f"c{cell}_"
     discharging = "{vdd}" if cell == 2 else "0"
