@@ -14,7 +14,7 @@ SCHEMATICS := hagro_bias hagro_comparator hagro_halfcells hagro_dac hagro_trim
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all osc test sim signoff layout cosim xschem png jitter-transient loop-delay crossed clean
+.PHONY: all osc test sim signoff layout cosim xschem png datasheet jitter-transient loop-delay crossed clean
 
 all: osc
 
@@ -50,10 +50,12 @@ layout:
 	    echo "layout: build/layout/$$cell.gds"; \
 	done
 
-# the modulator as the osc bench runs it in Icarus through d_cosim
-cosim:
-	@mkdir -p build/dsm
-	iverilog -g2012 -o build/dsm/hagro_dsm_osc.vvp -s hagro_dsm_osc benches/hagro_dsm_osc.v rtl/hagro_dsm.sv
+# the synthesised modulator as the osc bench runs it in Icarus through d_cosim
+CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+cosim: dsm-netlist
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s hagro_dsm_osc -o build/dsm/hagro_dsm_osc.vvp \
+	    benches/hagro_dsm_osc.v $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v \
+	    build/dsm/hagro_dsm.v
 
 # each drawing netlisted into build/xschem/CELL.spice and compared with spice/CELL.spice by Netgen
 xschem:
@@ -62,6 +64,10 @@ xschem:
 # the pictures doc/layout_CELL.png
 png: layout
 	@for cell in $(DRAWN); do PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/render.py $$cell || exit 1; done
+
+# the datasheet's table and curves, from the sign-off run in build/signoff/hagro and the model
+datasheet: $(VENV)/ready
+	python3 -m hagro.datasheet
 
 # seeded transient-noise runs of the core that calibrate the jitter estimate, outside CI
 jitter-transient: $(VENV)/ready

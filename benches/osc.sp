@@ -20,10 +20,11 @@ Rt6 lo t6 1k
 * MODULATOR
 * The synthesised modulator runs in Icarus at fine word 514 (code 128.5), clocked by CLK, and
 * its code reaches the DAC through kit buffers on a supply of their own, which the running
-* current leaves out. CODE7 comes inverted from Icarus and is inverted back here. It leaves
-* reset at 5 ns, before the first edge.
+* current leaves out. CODE7 comes inverted from Icarus and is inverted back here. RESET_N
+* falls at 1 ns, because the kit's flip-flop models ignore a level held from time zero, and
+* rises at 5 ns, before the first edge.
 Vlogic vlogic 0 {vdd}
-Vrst rst 0 pwl(0 0 5n 0 5.2n {vdd})
+Vrst rst 0 pwl(0 {vdd} 1n {vdd} 1.2n 0 5n 0 5.2n {vdd})
 aclock [rst clk] [reset_n clock] clock_bridge
 .model clock_bridge adc_bridge(in_low={vdd / 2} in_high={vdd / 2})
 adsm [reset_n clock] [d7 d6 d5 d4 d3 d2 d1 d0] modulator
