@@ -267,15 +267,17 @@ the last with both blocks extracted.
   the start-up figure from 462 to 570 ns at tt, and was not taken. Not yet fixed; listed in
   ``signoff/pending`` (cpu_budget).
 
-- **Parsing the kit for every whole-circuit run.** Timed on the osc deck at tt, ngspice
-  took 54 CPU seconds to read the kit and set up the whole circuit's 1,300 devices before
-  any analysis, against 26 s for a 260 ns transient after it. The trim bench ran each of
-  its 13 or so whole-circuit records as its own ngspice run, so about half its time went to
-  parsing. Its drift grid and fine-range runs now share one ngspice session for each
-  supply: the pins are driven from sources that the session alters, and ``option temp``
-  sets the temperature between runs. A session at 27 C then 125 C gave periods equal to
-  those of separate runs to every printed digit, and took 155 CPU seconds against 214 s for
-  two runs.
+- **Whole-circuit runs as sessions.** The trim bench ran each of its 13 or so whole-circuit
+  records as its own ngspice run. Its drift grid and fine-range runs now share one ngspice
+  session for each supply: the pins are driven from sources that the session alters, and
+  ``option temp`` sets the temperature between runs. A session at 27 C then 125 C gave
+  periods equal to those of separate runs to every printed digit. The saving is small,
+  because with the sign-off's start-up file a whole-circuit run spends only about 4 CPU
+  seconds reading the kit and solving its operating point, against 46 s for a 260 ns
+  transient at tt (a session of two such runs took 91 s, two runs 100 s). A first timing
+  made without that start-up file had put 54 s on reading the kit, and that figure does
+  not hold for the benches. The transient, and in it the DAC's 1,020 tree devices, remains
+  what costs.
 - **Coarse bench slots.** Each code's slot went from 120 to 100 ns. The longest discharge,
   code 127 at slow_cold, ends 79 ns into its slot, so the code still changes after the
   trip. The largest step at slow_cold moved from 0.941% to 0.945%.
