@@ -5,9 +5,10 @@ The plan was reviewed before any design work by reviewers who had only the requi
 the plan. Each finding below is a failing case that they worked through by hand, the change
 that answered it, and the bench that now shows it. A second reading of the plan added R-1 and
 R-2. The first cut was then read as netlists and waveforms and its benches rerun outside CI,
-which gave R-3 to R-5, and a reading of the revised plan gave R-6 to R-8.
+which gave R-3 to R-5, and a reading of the revised plan gave R-6 to R-9.
 
-Status is taken from the CI run named in the README's results (the ``.ci/run`` of commit 7aeaddb on a clean clone with two cores; the jitter figures at the factor of 1.49 come from ``signoff sim`` runs of commit 3203941), where the comparator
+Status is taken from the CI run named in the README's results (the ``.ci/run`` of commit
+3292196 on a clean clone with two cores), where the comparator
 and the half-cells are simulated from their extracted layouts (capacitance only) and the
 bias, the DAC and the trim bank from their schematics, unless a row names another run.
 
@@ -28,7 +29,7 @@ bias, the DAC and the trim bank from their schematics, unless a row names anothe
      - Active-high TRIPs set and reset a NOR latch built of two 3-input gates, PD on one and
        a grounded spare on the other. Power-down presets the latch for cell 1.
      - osc, wakeup
-     - met: CLK runs at every corner (osc 12.14 to 21.59 MHz), wakeup error at most 0.022%
+     - met: CLK runs at every corner (osc 12.15 to 21.59 MHz), wakeup error at most 0.022%
    * - DR-2
      - A frequency bench started from ``.op`` with PD released has no consistent operating
        point. Newton lands on a metastable latch and the measures run on a stalled start.
@@ -40,10 +41,16 @@ bias, the DAC and the trim bank from their schematics, unless a row names anothe
    * - DR-3
      - CODE changes every period in the product but stayed fixed in every whole-circuit run.
      - major
-     - The osc bench and the model's mid-code run will drive CODE from the synthesised
-       modulator through d_cosim.
+     - The osc bench runs the modulator's synthesised netlist (the stock flow's synthesis,
+       sky130hd cells) in Icarus through d_cosim at fine word 514, clocked by CLK through a
+       bridge, with CODE reaching the DAC through kit buffers. The model carries V_C's
+       pole. The model bench's whole-circuit run at fine code 128 drives the pins directly:
+       at fine word 512 the modulator's output is 128 in every period, so that run is the
+       same circuit at the same code.
      - osc with the modulator, model_agreement
-     - open: the modulator is not built, listed in ``signoff/pending``
+     - met: CODE took 128 and 129 over the measured periods at every corner, and osc gave
+       16.003, 12.147 and 21.591 MHz at tt, slow_cold and fast_hot; the model agrees with the
+       whole circuit at fine code 128 within 0.040, 0.111 and 0.199%
    * - DR-4
      - The six-bit bank could not reach 16 MHz at the fast corner (16.3 to 16.9 MHz at code
        63), and its step at code 0, slow_cold, was 1.9 to 2.0%.
@@ -51,7 +58,7 @@ bias, the DAC and the trim bank from their schematics, unless a row names anothe
      - Seven bits, a unit near 1.2% of C0, and the timing resistor sized for the trim range
        (R-8).
      - trim (in_range_low, in_range_high), coarse (10 mismatch samples)
-     - met: fine code 0 at most 15.13 MHz and 255 at least 16.71 MHz after the trim at every corner; coarse step at most 0.90% over 10 samples at tt and 0.94% at the other corners
+     - met: fine code 0 at most 15.13 MHz and 255 at least 16.71 MHz after the trim at every corner; coarse step at most 0.90% over 10 samples at tt and 0.94% at the other corners (slots of 100 ns)
    * - DR-5
      - The temperature null needs 830 ppm/K between the string's legs. p+ diffusion reaches
        745 and leaves 83 ppm/K of slope.
@@ -152,9 +159,15 @@ bias, the DAC and the trim bank from their schematics, unless a row names anothe
        drawn blocks, against a 2-core machine with 120 minutes for CI and 30 for one run.
      - major
      - Whole-circuit decks on KLU, shorter records (osc 650 ns, wakeup 2.9 us after
-       release, six periods a trim run), one trim confirmation run where the core decides.
+       release, six periods a trim run), one trim confirmation run where the core decides,
+       the trim's grid and fine runs in one ngspice session per supply, and coarse slots of
+       100 ns.
      - README, CPU time, and CI's wall time
-     - missed: the CI run of commit 7aeaddb took 10,519 CPU seconds, against 8,000 for the benches now built, and 5,382 s on two cores, so it lands within 120 minutes; the longest run is trim at slow_cold, 1,038 s. The DAC's transmission-gate tree carries about four fifths of each whole-circuit run (README, CPU time). Listed in ``signoff/pending`` (cpu_budget)
+     - missed by 0.7%: the CI run of commit 3292196, with the model, the logic and the drawn
+       blocks, took 10,070 CPU seconds against 10,000 and 5,239 s on two cores, so it lands
+       within 120 minutes; the longest run is trim at slow_cold, 1,027 s. The DAC's
+       transmission-gate tree carries most of each whole-circuit step (README, CPU time).
+       Listed in ``signoff/pending`` (cpu_budget)
    * - R-6
      - A loop of 4.5 ns at slow_cold with 1.6 ns in the pole leaves a gate path that swings
        like gates, 0.68 to 0.99 ns, and the drift reaches 4.1 to 5.1%.
@@ -180,6 +193,21 @@ bias, the DAC and the trim bank from their schematics, unless a row names anothe
        after extraction, and the pole capacitors are sized for noise, not for delay.
      - in_range_low and in_range_high at slow_cold, the trim code printed by trim
      - met: the trim lands at codes 44, 8 and 111 at tt, slow_cold and fast_hot
+   * - R-9
+     - A second-order modulator's output runs from the word's integer part to two above it,
+       so fine words 1021 to 1023 all give 255, up to 340 ppm of error, and an error-feedback
+       form fed with the clamped code winds up. An RTL bench that compares the RTL with the
+       model's copy of the same modulator passes either way.
+     - minor
+     - The word is limited to 4..1015 inside the modulator, where the unclamped code stays
+       in 0..255 whatever the error history, the error is taken from the unclamped level,
+       and the clamp only guards. The RTL bench checks the 256-period mean of every constant
+       word against FINE / 4 of the limited word within 1/256 of a code, at 4, 5, 1014 and
+       1015 among others.
+     - dsm (modulator_bench, modulator_reset), the planted fault
+       ``dsm_second_feedback_dropped``
+     - met: failures 0 and reset_unknowns 0; the planted fault fails modulator_bench in
+       signoff's faults check
 
 Jitter calibration
 ------------------

@@ -225,6 +225,22 @@ Whole circuit
   sees the reset code 128, and RESET_N falls after time zero, because the kit's flip-flop
   models ignore a reset level held from the start. The same run then gave 16.003 MHz.
 
+Model
+-----
+
+- **One loop delay for the whole bank.** The model's first cut had one t_loop at each supply
+  and temperature, and missed the whole circuit by 0.91% at slow_cold. The comparator's delay
+  depends on the ramp's slope at the trip, so t_loop moves by +0.5 ns over the coarse bank at
+  slow_cold and by -1.0 ns at fast_hot. The model bench now fits R C and t_loop at coarse
+  codes 0 and 127, and both are linear in the code between them.
+- **Kickback on V_C.** Fitted so, the model was still 0.69% off at fast_hot. A whole-circuit
+  run with V_C probed showed V_C 12 mV below its tap at the first trip and 7.7 mV below by the
+  twelfth, recovering through its 210 ns pole: the comparators' input pairs pull on V_C near
+  the trip, and the decap holds the dip. The core ramps had fed V_C through 1 kohm and saw a
+  4.3 mV dip. They now take V_C through the DAC's own resistance and decap, both from the DAC
+  run, and the error at fast_hot is 0.20%. About 0.2% of that is the linear fit between the
+  bank's ends.
+
 Run time
 --------
 

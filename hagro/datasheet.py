@@ -20,6 +20,8 @@ TABLE_START = "<!-- results table, written by hagro/datasheet.py -->"
 TABLE_END = "<!-- end of results table -->"
 SPECTRUM_WORD = 514  # the osc bench's fine word, code 128.5
 SPECTRUM_PERIODS = 4096
+SPECTRUM_FLOOR = 1e-24  # 1/Hz, the plot's floor
+SPECTRUM_SETTLE = 4096  # periods dropped while V_C settles from reset, about 20 pole time constants
 
 # view of each bench's figures
 VIEWS = {
@@ -122,14 +124,20 @@ def table(rows, values):
         bench = row["figure"].split(".")[0]
         found = values.get(row["name"], {})
         cells = []
+        # a row with mismatch samples runs them at tt alone
+        corners = ["tt"] if "samples" in row else row.get("corners", CORNERS)
         for corner in CORNERS:
             if corner in found:
                 cells.append(f"{worst(row, found[corner]):.4g}")
-            elif corner in row.get("corners", CORNERS):
+            elif corner in corners:
                 cells.append("not run")
             else:
                 cells.append("")
-        name = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        name = row["name"]
+        if "samples" in row:
+            name += f", worst of {row['samples']} samples"
+        if row.get("stretch"):
+            name += " (stretch)"
         view = VIEWS.get(bench, CIRCUIT_VIEW)
         lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | "
                      + " | ".join(cells) + f" | {view} |")
@@ -191,12 +199,14 @@ def plot_drift(trims, path):
 
 def plot_spectrum(params, coarse, path):
     """Density of the fractional frequency, period by period, at the osc bench's fine word."""
-    freq, density = model.spectrum(params, SPECTRUM_WORD, coarse, SPECTRUM_PERIODS)
+    freq, density = model.spectrum(params, SPECTRUM_WORD, coarse, SPECTRUM_PERIODS, SPECTRUM_SETTLE)
     figure, axes = plt.subplots(figsize=(6.4, 4.0))
-    axes.loglog(freq[1:] / 1e3, density[1:])
+    axes.loglog(freq[1:] / 1e3, np.maximum(density[1:], SPECTRUM_FLOOR))
+    axes.set_ylim(bottom=SPECTRUM_FLOOR)
     axes.set_xlabel("offset (kHz)")
     axes.set_ylabel("fractional frequency density (1/Hz)")
-    axes.set_title(f"tt, model, fine word {SPECTRUM_WORD}, {SPECTRUM_PERIODS} periods", fontsize=9)
+    axes.set_title(f"tt, model, fine word {SPECTRUM_WORD}, {SPECTRUM_PERIODS} periods after "
+                   f"{SPECTRUM_SETTLE} from reset", fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
     figure.savefig(path, dpi=100)

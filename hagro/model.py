@@ -201,10 +201,11 @@ def dithered_ppm(params, coarse, count=AVERAGED_PERIODS):
     return float(np.max(np.abs(freq[1:] / freq[:-1] - 1)) * 1e6)
 
 
-def spectrum(params, word, coarse, count=4096):
+def spectrum(params, word, coarse, count=4096, settle=0):
     """One-sided density, in 1/Hz, of the fractional frequency taken period by period at a
-    constant fine word, by a plain FFT. The sample rate is the mean frequency."""
-    freq = 1 / periods(params, [word] * count, coarse)
+    constant fine word, by a plain FFT over count periods after the first settle. The sample
+    rate is the mean frequency."""
+    freq = 1 / periods(params, [word] * (settle + count), coarse)[settle:]
     mean = float(np.mean(freq))
     deviation = freq / mean - 1
     density = np.abs(np.fft.rfft(deviation)) ** 2 / (count * mean)

@@ -34,11 +34,14 @@ def test_table_gives_each_corner_and_marks_rows_not_run():
     rows = [{"name": "in_range_low", "figure": "trim.fine_low_mhz", "max": 16.0, "unit": "MHz"},
             {"name": "frequency_typical", "figure": "osc.freq_mhz", "min": 15.2, "max": 16.8,
              "unit": "MHz", "corners": ["tt"]},
-            {"name": "model_agreement", "figure": "model.mid_error_pct", "max": 1.0, "unit": "%"}]
+            {"name": "model_agreement", "figure": "model.mid_error_pct", "max": 1.0, "unit": "%"},
+            {"name": "coarse_step", "figure": "coarse.step_max_pct", "max": 2.0, "unit": "%",
+             "samples": 10}]
     lines = datasheet.table(rows, datasheet.read_values(CASES / "datasheet_values.csv")).splitlines()
     assert lines[2] == "| in_range_low | max 16 | MHz | 15.13 | 14.9 | not run | circuit |"
     assert lines[3] == "| frequency_typical | min 15.2, max 16.8 | MHz | 16 |  |  | circuit |"
     assert lines[4].startswith("| model_agreement | max 1 | % | not run | not run | not run |")
+    assert lines[5] == "| coarse_step, worst of 10 samples | max 2 | % | 0.9045 |  |  | circuit |"
 
 
 def test_table_goes_between_its_marks_once(tmp_path):

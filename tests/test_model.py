@@ -171,6 +171,13 @@ def test_spectrum_of_a_half_step_word():
     assert np.sum(density) * (freq[1] - freq[0]) == pytest.approx(np.mean(deviation ** 2), rel=1e-6)
 
 
+def test_spectrum_after_settling_holds_only_the_pattern():
+    # from reset V_C settles through its pole, which spreads power below the pattern's lines
+    freq, density = model.spectrum(params(), 514, 20, count=1024, settle=1024)
+    lines = (np.isclose(freq, freq[-1] / 2, rtol=1e-3)) | (np.isclose(freq, freq[-1], rtol=1e-3))
+    assert np.sum(density[~lines]) < 1e-6 * np.sum(density[lines])
+
+
 # JITTER AND OFFSET
 
 def test_jitter_by_hand():

@@ -42,53 +42,62 @@ A seven-bit MIM bank trims the frequency once per part, and CODE[7:0] tunes it b
 
 ## Results
 
-Every figure below is from the `.ci/run` of commit 7aeaddb on a clean clone, with an empty
-HOME and two cores (taskset), on 2026-12-20 (build/signoff/NAME/spec/values.csv of each
-configuration), except the jitter row: that run's jitter bench still used the first-stage
-factor of 1.40 from the first calibration, and the row below comes from
-`signoff sim signoff/hagro.toml jitter --corner CORNER` on commit 3203941, which sets the
-factor measured on this design, 1.49 (Jitter estimate and its calibration). Commit 3203941
-changes nothing else that a bench reads; the CI run's jitter figures at 1.40 are in the row
-below it.
+Every figure below is from the `.ci/run` of commit 3292196 on a clean clone, with an empty
+HOME and two cores (taskset), on 2026-12-20 (`build/signoff/NAME/spec/values.csv` of each
+configuration, and the benches' own logs for the figures that no row judges). The datasheet
+(`doc/datasheet.md`) holds the same run's table of every row at every corner, and its curves.
 
-View: the comparator and the half-cells are simulated from their extracted layouts (Magic,
-capacitance only), and the bias, the DAC and the trim bank from their schematics, in every
-bench of `signoff/hagro.toml`. signoff's values file writes "schematic" in its netlist column
-for these benches, and its notes name the bias, the DAC and the trim bank as the blocks
-simulated from their SPICE netlists with no layout extracted. None of these figures comes from the model, which is not
-built. Corners: tt is tt, 1.8 V, 27 C; slow_cold is ss, 1.62 V, -40 C, R and C high; fast_hot
-is ff, 1.98 V, 125 C, R and C low. The specification runs coarse_step and vc_monotonic over
-mismatch samples at tt, and the figure there is the worst sample; the project's rows
-coarse_step_corners and vc_monotonic_corners hold the same benches to the same limits at the
-nominal process of the other two corners.
+In that run `signoff run` ended SIGNOFF PASS for `hagro` (25 of 25 rows met, 3 of 3 planted
+faults caught) and for `hagro_halfcells`, and SIGNOFF OPEN for `hagro_comparator`, whose delay
+row is missed (below).
 
-| row | limit | tt | slow_cold | fast_hot | status |
+View: in every bench of `signoff/hagro.toml` the comparator and the half-cells are simulated
+from their extracted layouts (Magic, capacitance only), and the bias, the DAC and the trim bank
+from their schematics. signoff's values file writes "schematic" in its netlist column for these
+benches, and its notes name the bias, the DAC, the trim bank and the osc bench's kit buffers as
+the cells simulated from their SPICE netlists. The model rows come from the Python model, whose
+parameters the model and codes benches simulate at the corner on the same views. Corners: tt is
+tt, 1.8 V, 27 C; slow_cold is ss, 1.62 V, -40 C, R and C high; fast_hot is ff, 1.98 V, 125 C, R
+and C low. The specification runs coarse_step, vc_monotonic and model_code_step over mismatch
+samples at tt, and the figure there is the worst sample; the project's rows coarse_step_corners
+and vc_monotonic_corners hold the same benches to the same limits at the nominal process of the
+other two corners.
+
+| row | limit | tt | slow_cold | fast_hot | view |
 |---|---|---|---|---|---|
-| frequency_typical | 15.2 to 16.8 MHz, tt only | 15.998 | | | met |
-| frequency_every_corner | 10 to 24 MHz | 15.998 | 12.142 | 21.592 | met |
-| in_range_low | at most 16 MHz | 15.126 | 14.902 | 15.064 | met |
-| in_range_high | at least 16 MHz | 16.900 | 16.716 | 16.706 | met |
-| coarse_step (tt), coarse_step_corners | at most 2%; 10 samples at tt | 0.905 | 0.941 | 0.872 | met |
-| fine_range_down | at least 5% | 5.439 | 5.654 | 5.057 | met |
-| fine_range_up | at least 5% | 5.648 | 5.828 | 5.296 | met |
-| vc_monotonic (tt), vc_monotonic_corners | 0 steps; 5 samples at tt | 0 | 0 | 0 | met |
-| drift | at most 4% peak to peak | 1.704 | 2.448 | 1.169 | met |
-| jitter, -40 / 27 / 125 C, factor 1.49 | at most 10 ps rms | 4.57 / 5.43 / 6.57 | 5.02 / 5.94 / 7.26 | 4.22 / 5.02 / 6.18 | met |
-| (jitter at factor 1.40, the CI run) | | 4.50 / 5.35 / 6.46 | 4.95 / 5.86 / 7.16 | 4.15 / 4.94 / 6.07 | |
-| wakeup | at most 0.5% | 0.012 | 0.022 | 0.018 | met |
-| bias_startup | at most 1000 ns | 461.6 | 567.2 | 308.3 | met |
-| running_current | at most 500 uA, tt only | 466.1 | | | met |
-| power_down_current | at most 5 uA | 0.0039 | 0.0022 | 1.006 | met |
-| model_agreement | at most 1% | | | | no bench: the model is not built, pending |
-| model_code_step | at most 600 ppm | | | | no bench: the model is not built, pending |
+| frequency_typical | 15.2 to 16.8 MHz, tt only | 16.003 | | | circuit, with the modulator |
+| frequency_every_corner | 10 to 24 MHz | 16.003 | 12.147 | 21.591 | circuit, with the modulator |
+| in_range_low | at most 16 MHz | 15.126 | 14.902 | 15.064 | circuit |
+| in_range_high | at least 16 MHz | 16.900 | 16.716 | 16.706 | circuit |
+| coarse_step (tt), coarse_step_corners | at most 2%; 10 samples at tt | 0.903 | 0.945 | 0.871 | circuit |
+| fine_range_down | at least 5% | 5.437 | 5.654 | 5.054 | circuit |
+| fine_range_up | at least 5% | 5.652 | 5.828 | 5.300 | circuit |
+| vc_monotonic (tt), vc_monotonic_corners | 0 steps; 5 samples at tt | 0 | 0 | 0 | circuit |
+| drift | at most 4% peak to peak | 1.701 | 2.445 | 1.169 | circuit |
+| jitter, -40 / 27 / 125 C | at most 10 ps rms, an estimate | 4.57 / 5.43 / 6.57 | 5.02 / 5.94 / 7.26 | 4.22 / 5.02 / 6.18 | circuit, .noise |
+| wakeup | at most 0.5% | 0.012 | 0.022 | 0.018 | circuit |
+| bias_startup | at most 1000 ns | 461.6 | 567.2 | 308.3 | circuit |
+| running_current | at most 500 uA, tt only | 470.6 | | | circuit, with the modulator |
+| power_down_current | at most 5 uA | 0.0039 | 0.0022 | 1.006 | circuit |
+| model_agreement | at most 1% | 0.040 | 0.111 | 0.199 | model against the circuit |
+| model_code_step | at most 600 ppm; 5 samples at tt | 543.3 | | | model |
+| dithered_resolution (stretch) | at most 120 ppm | 114.2 | 119.7 | 107.0 | model |
+| modulator_bench, modulator_reset | 0 failures, 0 unknown bits | 0, 0 | | | RTL in Icarus |
+| flow_violations | 0 | 0 | | | stock flow |
+| setup / hold slack, slow corner | at least 0 ns | 22.654 / 0.416 | | | stock flow, OpenSTA |
+| setup / hold slack, fast corner | at least 0 ns | 29.037 / 0.194 | | | stock flow, OpenSTA |
 
 The jitter stretch row (5 ps) is missed wherever jitter exceeds 5 ps; it gates nothing. The
-logic's rows (modulator bench and reset, flow violations and slacks) postdate that run, and
-their figures are under Logic. The trim bench's coarse codes are 44 at tt, 8 at slow_cold and 111
-at fast_hot (separate `signoff sim` runs on the same circuits and benches, which printed the
-figures above too), where mid fine code gives 15.996, 15.795 and 15.866 MHz at each corner's
-own supply and temperature; the osc, wakeup, pd and startup benches run at code 44, the
-trim at tt. The jitter estimate's shares, at the worst point of each corner (125 C), are:
+trim bench's coarse codes are 44 at tt, 8 at slow_cold and 111 at fast_hot, where fine code 128
+gives 15.996, 15.795 and 15.866 MHz at each corner's own supply and temperature. The osc,
+wakeup, pd and startup benches run at coarse code 44, the trim at tt. In the osc bench the
+modulator at fine word 514 gave CODE 128 and 129 (mean 128.43 over the measured periods at tt);
+its running current of 470.6 uA holds the DAC's select lines switching with CODE, 4.5 uA more
+than the 466.1 uA with CODE held at 128 in the CI run of commit 7aeaddb. The planted faults
+caught: the DAC's swapped select levels (vc_monotonic), the modulator's dropped second feedback
+term (modulator_bench) and the tap string's units drawn twice as long (model_code_step).
+
+The jitter estimate's shares at the worst point of each corner (125 C), from the same run:
 
 | corner, 125 C | first stage, uV rms | second stage, uV rms | first pole, MHz | second pole, MHz | slope, mV/ns |
 |---|---|---|---|---|---|
@@ -197,6 +206,62 @@ to 1.8 ns of it, on its extracted wiring (design review, R-6). The drift row, wh
 budget serves, is met at every corner (Results). The miss stands in `signoff/pending`
 (loop_delay).
 
+## Model
+
+`hagro/model.py` gives the frequency from the half period of each cell,
+
+    f = 1 / (2 t_loop + 2 R C ln(1 / alpha(CODE)))
+
+at one supply and temperature. alpha holds V_C / VDD for all 256 fine codes. R C and t_loop
+are the means of the two cells at coarse codes 0 and 127, and both are linear in the coarse
+code between them: the comparator's delay depends on the ramp's slope at the trip, so t_loop
+moves by +0.5 ns over the bank at slow_cold and by -1.0 ns at fast_hot. The model carries V_C's
+pole (the DAC's resistance at V_C and its decap), so that under the modulator each half period
+trips at the V_C that the pole has reached, and it runs the modulator bit for bit
+(`hagro/dsm.py`). It also gives the jitter estimate from the jitter bench's stage shares and
+the ramp slope V_C / R C, and the frequency spread from a comparator offset sigma. A missing
+or garbled parameter raises an error.
+
+Every parameter comes from block simulations that the model bench runs at its own corner
+through the sign-off's header and netlist (`hagro/model_bench.py`):
+
+- One DAC run: an operating point, where the tree carries no DC current so every tap gives
+  its alpha at once (V_C must equal the tap of code 128 within 20 uV), and an AC sweep at V_C,
+  whose corner gives the pole's time constant.
+- One core run with both cells: ramps at V_C of fine codes 0 and 255 at coarse codes 0 and
+  127, with V_C fed through the DAC's own resistance and decap, so that the comparator's pull
+  on V_C near the trip is as in the whole circuit. The slope against ln(1 / alpha) gives R C,
+  the intercept t_loop.
+- Both at 1.8 V and 27 C, where the model picks the coarse code closest to 16 MHz at fine code
+  128, and at the corner's own supply and temperature.
+- One whole-circuit run at fine code 128 and that coarse code, at the corner's supply and
+  temperature. mid_error_pct is the model's error against it.
+
+The codes bench (`hagro/codes.py`) makes the same block simulations with cell 1 alone, on the
+DAC's mismatch sample of the run (five samples at tt), and prints the largest step between
+adjacent fine codes (max_step_ppm) and the dithered resolution: the largest step of the
+256-period mean frequency between adjacent fine words over 4..1015 (dithered_ppm, a stretch
+row). With the planted fault `tests/faults/tap_unit_resistor_doubled.patch` (every unit of the
+tap string drawn twice as long) max_step_ppm rises above its 600 ppm limit.
+
+Figures from the same CI run. The model's coarse code is the one it trims at 1.8 V and 27 C,
+and the whole-circuit run is at fine code 128 at the corner's own supply and temperature:
+
+| corner | coarse code | R C, ns | t_loop, ns | V_C pole, ns | alpha at 0 / 128 / 255 | model, MHz | circuit, MHz | mid_error_pct | max_step_ppm | dithered_ppm |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 44 | 26.28 | 3.67 | 231 | 0.3270 / 0.3502 / 0.3732 | 16.002 | 15.996 | 0.040 | 440 (513 to 543 over 5 samples) | 114.2 |
+| slow_cold | 8 | 24.32 | 4.07 | 262 | 0.2979 / 0.3221 / 0.3461 | 15.813 | 15.795 | 0.111 | 459 | 119.7 |
+| fast_hot | 112 | 28.37 | 4.77 | 211 | 0.3637 / 0.3864 / 0.4090 | 15.753 | 15.785 | 0.199 | 414 | 107.0 |
+
+R C and t_loop are the values at the coarse code in the table. At fast_hot they are effective
+values: there the fit gives a shorter R C and a longer t_loop at code 0 than at 27 C, because a
+comparator delay that moves with V_C goes into both. Predictions over the fine range are not
+affected, but the model's jitter slope (V_C / R C) is. The whole circuit at fast_hot has not
+fully settled in its record: its half periods still shorten by about 0.1 ns over 380 ns while
+V_C recovers from the comparators' kickback, so its frequency there is uncertain by about 0.3%.
+The codes bench's max_step_ppm at slow_cold and fast_hot is printed but judged by no row, because
+model_code_step runs its samples at tt.
+
 ## Logic
 
 The modulator (`rtl/hagro_dsm.sv`) is the second-order error-feedback form of the architecture
@@ -228,16 +293,16 @@ time, the flow's extracted parasitics and the committed SDC, and fails on any ch
 warning. violations adds the detailed router's DRC markers, check_antennas' nets and
 signal nets without wires.
 
-Figures from `signoff sim signoff/hagro.toml dsm` and `... flow` on the commit that added
-them, with the CPU seconds (user and system) from `/usr/bin/time`:
+Figures from the CI run of the Results:
 
-| bench | figures | CPU s |
-|---|---|---|
-| dsm | failures 0, reset_unknowns 0 (4,524 periods, 13 resets, 11 means) | 2 |
-| flow | violations 0; setup slack 22.65 ns slow, 29.04 fast; hold slack 0.416 ns slow, 0.194 fast | 227 |
+| bench | figures |
+|---|---|
+| dsm | failures 0, reset_unknowns 0 (the testbench holds 4,524 periods, 13 resets and 11 mean checks) |
+| flow | violations 0; setup slack 22.654 ns slow, 29.037 fast; hold slack 0.416 ns slow, 0.194 fast |
 
 With the planted fault (`tests/faults/dsm_second_feedback_dropped.patch`) the dsm bench
-counted 2,697 failures, nine of them means.
+counted 2,697 failures, nine of them means, in a run by hand on the commit that added it; in
+the CI run signoff's faults check caught it.
 
 `make dsm-netlist` leaves the flow's synthesised netlist at `build/dsm/hagro_dsm.v` (68 cells,
 12 registers). Icarus compiles it with the kit's functional cell models:
@@ -249,6 +314,30 @@ counted 2,697 failures, nine of them means.
 The -s is needed because the model file holds every cell as a root. The registers then switch
 1 ns after CLK, and the gates take no time.
 `make dsm-gates` runs the dsm bench's vectors on this netlist.
+
+In the osc bench the modulator acts in the whole circuit (design review, DR-3). `make cosim`
+compiles that netlist with the kit's cell models and `benches/hagro_dsm_osc.v`, which holds the
+fine word at 514 (code 128.5) and packs the pins for d_cosim, and ngspice runs it in Icarus,
+clocked by CLK through a bridge. CODE reaches the DAC through sky130_fd_sc_hd buffers on a
+supply of their own, so the running current holds the DAC's own select-line switching but not
+the buffers. Two details of the start are deliberate. d_cosim's outputs are all low at the
+operating point, before Icarus runs, so CODE7 leaves Icarus inverted and a kit inverter turns
+it back: the operating point then sees the reset code 128 and V_C starts at its own DC value.
+And RESET_N falls 1 ns after the start, because the kit's flip-flop models ignore a reset level
+held from time zero. The bench fails unless CODE takes more than one value over the measured
+periods.
+
+## Schematics
+
+Each leaf cell has an xschem schematic and symbol in `xschem/`, drawn to the SPICE subcircuit
+that the benches simulate, with its sub-blocks (the half-cells' gates, the DAC's transmission
+gate, multiplexers, slice and inverter) as schematics of their own. The DAC's string and tree
+are vector instances. `make xschem` (`hagro/schematic_lvs.py`) netlists each schematic with
+the kit's xschemrc and has Netgen compare it with `spice/CELL.spice` under the kit's sky130A
+setup. The kit's setup matches ports by name and ignores nf, ad, as, pd and ps, so the script
+also compares the port order, the subcircuit parameters and every MOSFET's sizes itself. A
+mismatch, a missing netlist or a Netgen run without a final match fails the target, and CI runs
+it.
 
 ## Crossed corners
 
@@ -272,6 +361,8 @@ The project needs these on the machine:
   `$PYTHON_EXE`.
 - xschem 3.4 for the schematics of the leaf cells in `xschem/`, netlisted with the kit's
   xschemrc.
+- Icarus Verilog 13 (with ngspice's d_cosim library ivlng), Yosys with its built-in slang
+  reader, OpenROAD and the stock OpenROAD flow in `$FLOW_HOME`, for the modulator.
 - Python 3.11 or later. The Makefile installs pytest, numpy and matplotlib from PyPI into
   `build/venv`.
 
@@ -296,9 +387,11 @@ And while designing:
     make dsm-netlist       # the modulator's synthesised netlist, build/dsm/hagro_dsm.v
     make dsm-gates         # the same testbench on that netlist
     make flow              # the modulator through the stock OpenROAD flow, in build/flow
+    make cosim             # the synthesised modulator compiled for the osc bench's d_cosim
+    make datasheet         # the datasheet's table and curves from build/signoff/hagro
 
-`.ci/run` runs `make test`, `make layout`, `make xschem` and `signoff run` on every
-configuration in `signoff/`, and prints `signoff/pending`.
+`.ci/run` runs `make test`, `make layout`, `make xschem`, `make cosim` and `signoff run` on
+every configuration in `signoff/`, and prints `signoff/pending`.
 
 ## Benches
 
@@ -314,14 +407,18 @@ benches run once, at no corner (Logic).
 
 | bench | circuit and method | figures |
 |---|---|---|
-| osc | whole circuit at fine code 128 and coarse code 44 (the trim at tt), 650 ns, at least three periods measured down to 10 MHz | freq_mhz, run_current_ua |
+| osc | whole circuit at coarse code 44 (the trim at tt) with the synthesised modulator in Icarus through d_cosim at fine word 514 (code 128.5), clocked by CLK, CODE through kit buffers on a supply of their own; 650 ns, at least three periods measured down to 10 MHz; fails unless CODE moves in the measured periods | freq_mhz, run_current_ua, mean_code |
 | pd | whole circuit with PD high, 300 ns transient, average over the last 200 ns | current_ua |
 | wakeup | whole circuit at the codes of osc, PD released at 100 ns, record to 3 us, at least eight periods after the first 2 us down to 10 MHz; worst period from 2 us on against the mean of the last four | period_error_pct |
 | startup | bias with both comparators after PD release, and through a 10 ms supply ramp with PD low, 1% settling; whole circuit through a 1 us ramp with PD low, failing unless CLK runs | bias_ns |
-| trim | command: coarse code from a core-only ramp search at 1.8 V and 27 C, confirmed on the whole circuit, where a neighbouring code is run too unless the core predicts it at least 0.15% farther from 16 MHz than the best code measured; fine codes 0, 128 and 255 at the corner; 7-point supply and temperature grid at the trimmed codes; each whole-circuit record holds six periods of the expected frequency and 4% more | fine_low_mhz, fine_high_mhz, fine_down_pct, fine_up_pct, drift_pkpk_pct |
-| coarse | bias, one comparator, the half-cells and one trim bank; one discharge of cell 1 per coarse code, V_C from a kit divider; 10 mismatch samples at tt, the nominal process at the other corners | step_max_pct |
+| trim | command: coarse code from a core-only ramp search at 1.8 V and 27 C, confirmed on the whole circuit, where a neighbouring code is run too unless the core predicts it at least 0.15% farther from 16 MHz than the best code measured; fine codes 0, 128 and 255 at the corner; 7-point supply and temperature grid at the trimmed codes, the grid and fine runs in one ngspice session for each supply; each whole-circuit record holds six periods of the expected frequency and 4% more | fine_low_mhz, fine_high_mhz, fine_down_pct, fine_up_pct, drift_pkpk_pct |
+| coarse | bias, one comparator, the half-cells and one trim bank; one discharge of cell 1 per coarse code in slots of 100 ns, V_C from a kit divider; 10 mismatch samples at tt, the nominal process at the other corners | step_max_pct |
 | dac | DAC alone, DC sweep of all 256 codes; 5 mismatch samples at tt, the nominal process at the other corners | nonmonotonic_steps |
 | jitter | command: coarse trim as in trim, then the calibrated estimate (Jitter estimate and its calibration) at -40, 27 and 125 C | period_estimate_ps, with each stage's share |
+| model | command: the model's block simulations and one whole-circuit run at fine code 128 (Model) | mid_error_pct, with the parameters |
+| codes | command: the model's block simulations with cell 1, on the DAC's mismatch sample (Model) | max_step_ppm, dithered_ppm |
+| dsm | command, no corner: the RTL testbench against the model's modulator and the reset test in Icarus (Logic) | failures, reset_unknowns |
+| flow | command, no corner: the stock OpenROAD flow on sky130hd and OpenSTA at the slow and fast corners (Logic) | violations, four slacks |
 
 `signoff/hagro_comparator.toml` runs `benches/comparator.sp`: the extracted comparator with
 the bias, IN falling at 20 mV/ns from VDD through 1 kohm, REF near 0.35 VDD from a kit
@@ -335,43 +432,51 @@ cell from its phase edge to a fixed 0.35 VDD.
 
 ## CPU time
 
-The `.ci/run` that made the results took 10,519 CPU seconds (10,407 user and 112 system,
-from `/usr/bin/time` around it, every child process included) and 5,382 s of wall time on two
-cores, against the architecture's 8,000 CPU seconds for the benches that exist now. The budget
-is missed, and stands in `signoff/pending` (cpu_budget). The `signoff run` of
-`signoff/hagro.toml` took 5,024 s of wall time for its benches and 262 s for its planted fault;
-the two drawn blocks' configurations about a minute each.
+The `.ci/run` that made the results took 10,070 CPU seconds (9,949 user and 121 system, from
+`/usr/bin/time` around it, every child process included) and 5,239 s of wall time on two cores,
+against the architecture's 10,000 CPU seconds for the whole sign-off. The budget is missed by
+0.7%, and stands in `signoff/pending` (cpu_budget). For about 40 minutes of that run other
+simulations (the per-bench runs below) shared the machine on its other six cores, which may
+have raised its CPU time by a few per cent; it was not run again alone. The `signoff run` of
+`signoff/hagro.toml` took 4,746 s of wall time for its benches and 402 s for its three planted
+faults, and each drawn block's configuration under a minute.
 
 CPU seconds (user and system) of each bench at each corner, from `/usr/bin/time` around
-`signoff sim signoff/hagro.toml BENCH --corner CORNER -j 1` (the jitter runs with -j 3) on the
-same circuits and benches, three to six such runs at a time on the 8-core machine, so each figure may be up to 15% above
-what the same run takes alone (osc took 143, 121 and 186 s of wall time on two cores in the CI
-run). The jitter runs are those at factor 1.49.
-At tt the coarse and dac figures hold their mismatch samples and one nominal run, and at the
-other corners the nominal run alone. Every ngspice run is single-threaded.
+`signoff sim signoff/hagro.toml BENCH --corner CORNER -j 1`, up to four such runs at a time on
+the 8-core machine. The benches that changed in this version (osc, trim, coarse, model, codes,
+dsm, flow) were run on commit 3292196; the others are the figures of the same benches on commit
+7aeaddb, whose circuits and decks they share. At tt the coarse, dac and codes figures hold their
+mismatch samples and one nominal run, and at the other corners the nominal run alone. Every
+ngspice run is single-threaded.
 
-| bench | tt | slow_cold | fast_hot | sum |
-|---|---|---|---|---|
-| osc | 157 | 141 | 185 | 483 |
-| pd | 20 | 19 | 18 | 57 |
-| wakeup | 669 | 566 | 780 | 2,015 |
-| startup | 431 | 381 | 466 | 1,278 |
-| trim | 933 | 1,038 | 1,010 | 2,981 |
-| coarse (10 samples at tt) | 2,027 | 190 | 201 | 2,418 |
-| dac (5 samples at tt) | 389 | 73 | 72 | 534 |
-| jitter (three temperatures) | 324 | 253 | 276 | 853 |
-| sum | | | | 10,619 |
+| bench | tt | slow_cold | fast_hot | sum | run on |
+|---|---|---|---|---|---|
+| osc, with the modulator in Icarus | 232 | 218 | 332 | 782 | 3292196 |
+| pd | 20 | 19 | 18 | 57 | 7aeaddb |
+| wakeup | 669 | 566 | 780 | 2,015 | 7aeaddb |
+| startup | 431 | 381 | 466 | 1,278 | 7aeaddb |
+| trim | 801 | 1,027 | 956 | 2,784 | 3292196 |
+| coarse (10 samples at tt) | 1,424 | 190 | 201 | 1,815 | tt on 3292196, the others on 7aeaddb with 120 ns slots |
+| dac (5 samples at tt) | 389 | 73 | 72 | 534 | 7aeaddb |
+| jitter (three temperatures) | 324 | 253 | 276 | 853 | 7aeaddb |
+| model | 132 | 136 | 162 | 430 | 3292196 |
+| codes (5 samples at tt) | 138 | 43 | 42 | 223 | 3292196; at slow_cold and fast_hot a sixth of a run that held five samples too |
+| dsm, once | 2 | | | 2 | 3292196 |
+| flow, once | 214 | | | 214 | 3292196 |
+| sum | | | | 10,987 | |
 
-The longest single run is trim at slow_cold, 1,038 CPU seconds (17 minutes). The whole-circuit
-runs carry most of the time, and in them the DAC's transmission-gate tree (1,020 devices,
-static while CODE is fixed) carries most of it: a copy of the osc deck at tt, run once outside
-the project with the DAC replaced by a resistive divider, took 33 CPU seconds against 157 s. The
-specification names the transmission-gate tree, so the tree stays. The coarse bench, which has
-no DAC, went from 76 s a run at slow_cold on the first cut's schematics to 190 s with the
-reworked comparator and both blocks extracted; Magic extracts every finger as a device, 110 in
-the comparator against 27 in its schematic. The first cut's benches, after the cuts of R-5
-(KLU, shorter records, one trim confirmation run), took about 7,700 CPU seconds on its
-schematics, measured outside CI with at most two runs at a time.
+These separate runs add up to more than the CI run took in all, so they read high, most likely
+from the load of the runs beside them. The longest single run is trim at slow_cold, 1,027 CPU
+seconds (17 minutes). The whole-circuit runs carry most of the time, and in them the DAC's
+transmission-gate tree (1,020 devices) carries most of each step: a copy of the osc deck at tt,
+run once outside the project with the DAC replaced by a resistive divider, took 33 CPU seconds
+against 157 s. The specification names the transmission-gate tree, so the tree stays. The
+modulator added about 75 s at tt and 150 s at fast_hot to the osc bench: each CLK edge is an
+event of the bridge into Icarus, and ngspice steps finely around it. With its grid and fine runs in
+sessions the trim bench went from 2,981 to 2,784 s, and with slots of 100 ns instead of 120 the
+coarse bench at tt from 2,027 to 1,424 s, part of that from a quieter machine. The coarse bench went from 76 s a run at slow_cold on the first cut's schematics to
+190 s with the reworked comparator and both blocks extracted; Magic extracts every finger as a
+device, 110 in the comparator against 27 in its schematic.
 
 ## Layout
 
@@ -423,21 +528,23 @@ configuration applies it to a copy and requires its LVS to fail.
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit per block, and the top cell `hagro.spice` that the benches include |
-| `benches/` | ngspice decks |
-| `hagro/` | measurement code, the trim and jitter benches that write their own decks, and the jitter calibration, loop-delay and crossed-corner runs |
+| `xschem/` | the schematics and symbols of the leaf cells |
+| `rtl/` | the modulator |
+| `benches/` | ngspice decks, the modulator's testbench and its d_cosim wrapper |
+| `hagro/` | the model, measurement code, the command benches, the schematic check, the datasheet's generator, and the jitter calibration, loop-delay and crossed-corner runs |
+| `flow/` | the modulator's stock-flow configuration, SDC and timing scripts |
 | `layout/` | one Magic script per drawn block, and the script that draws its picture |
 | `signoff/` | the configurations, the locked limits and the pending list |
-| `tests/` | pytest, with its waveform cases in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | the design review table, the notes on design failures and the crossed corners |
+| `tests/` | pytest, with its cases in `tests/cases/` and planted faults in `tests/faults/` |
+| `doc/` | the datasheet with its curves, the design review table, the notes on design failures and the crossed corners |
 
 ## Status
 
-The comparator and the half-cells are drawn and extracted, and every transistor row of
-`signoff/hagro.toml` is taken on their extracted netlists: each is met at the three corners,
-jitter on the calibrated estimate. The design is not signed off: `signoff run` ends SIGNOFF
-OPEN for `hagro` and `hagro_comparator` and SIGNOFF PASS for `hagro_halfcells`. Open are the
-comparator's own delay row (second attempt), the CPU budget of the sign-off, and the parts not
-built: the Python model, the modulator in the osc run (d_cosim), the xschem views, the
-datasheet and the model's planted fault. The loop-delay budget (Loop delay) is missed as well, and the
-first stage's noise share at fast_hot and 125 C stands 2% above its budget. All of these stand
-in `signoff/pending`.
+The comparator and the half-cells are drawn and extracted, and every row of
+`signoff/hagro.toml` is met at every corner on their extracted netlists: the transistor rows,
+the model's agreement and code step, and the modulator's bench, reset test and flow. Jitter is
+met on the calibrated estimate. `signoff run` ends SIGNOFF PASS for `hagro` and
+`hagro_halfcells`, and SIGNOFF OPEN for `hagro_comparator`, whose delay row is missed after two
+attempts. Also open, in `signoff/pending`: the sign-off's CPU time, 0.7% above its budget; the
+loop-delay budget (Loop delay); and the first stage's noise share at fast_hot and 125 C, 2%
+above its budget.

@@ -41,9 +41,55 @@ and C high) and fast_hot (ff, 1.98 V, 125 C, R and C low).
 
 ## Results
 
-RESULTS_INTRO
+The table is written by `hagro/datasheet.py` (`make datasheet`) from the `.ci/run` of commit
+3292196 on a clean clone, with two cores, on 2026-12-20 (`build/signoff/hagro/spec/values.csv`).
+Each cell is the worst value at that corner, over the temperatures of the jitter row and over
+the mismatch samples where a row has them; rows with samples run them at tt alone. The view
+column says what the figure comes from:
+
+| view | meaning |
+|---|---|
+| circuit | the whole circuit or its blocks as transistors in ngspice, with the comparator and the half-cells from their extracted layouts (Magic, capacitance only) and the bias, DAC and trim bank from their schematics |
+| model | the Python model, with its parameters from block simulations at the corner (same views as above) |
+| model against the whole circuit | the model's frequency at fine code 128 against the whole circuit's |
+| RTL in Icarus | the modulator's RTL testbench and reset test |
+| stock flow, OpenSTA | the modulator through the stock OpenROAD flow on sky130hd, timed at the slow and fast corners with a 5% derate |
+
+The jitter rows are estimates from the comparators' `.noise` and the ramp slope, not a
+transient noise simulation. The comparator's own delay row, judged in its own configuration,
+is 3.64, 4.11 and 3.08 ns at tt, slow_cold and fast_hot against at most 3.2 ns on the
+extracted layout, and is not met.
 
 <!-- results table, written by hagro/datasheet.py -->
+| row | limit | unit | tt | slow_cold | fast_hot | view |
+|---|---|---|---|---|---|---|
+| frequency_typical | min 15.2, max 16.8 | MHz | 16 |  |  | circuit |
+| frequency_every_corner | min 10, max 24 | MHz | 16 | 12.15 | 21.59 | circuit |
+| in_range_low | max 16 | MHz | 15.13 | 14.9 | 15.06 | circuit |
+| in_range_high | min 16 | MHz | 16.9 | 16.72 | 16.71 | circuit |
+| coarse_step, worst of 10 samples | max 2 | % | 0.9028 |  |  | circuit |
+| fine_range_down | min 5 | % | 5.437 | 5.654 | 5.054 | circuit |
+| fine_range_up | min 5 | % | 5.652 | 5.828 | 5.3 | circuit |
+| vc_monotonic, worst of 5 samples | max 0 | steps | 0 |  |  | circuit |
+| drift | max 4 | % | 1.701 | 2.445 | 1.169 | circuit |
+| jitter | max 10 | ps rms | 6.571 | 7.264 | 6.177 | circuit |
+| jitter_stretch (stretch) | max 5 | ps rms | 6.571 | 7.264 | 6.177 | circuit |
+| wakeup | max 0.5 | % | 0.01235 | 0.02211 | 0.01786 | circuit |
+| bias_startup | max 1000 | ns | 461.6 | 567.2 | 308.3 | circuit |
+| running_current | max 500 | uA | 470.6 |  |  | circuit |
+| power_down_current | max 5 | uA | 0.003933 | 0.002208 | 1.006 | circuit |
+| model_agreement | max 1 | % | 0.04019 | 0.1109 | 0.1992 | model against the whole circuit |
+| model_code_step, worst of 5 samples | max 600 | ppm | 543.3 |  |  | model |
+| dithered_resolution (stretch) | max 120 | ppm | 114.2 | 119.7 | 107 | model |
+| modulator_bench | max 0 | mismatches | 0 |  |  | RTL in Icarus |
+| modulator_reset | max 0 | bits | 0 |  |  | RTL in Icarus |
+| flow_violations | max 0 | violations | 0 |  |  | stock flow, OpenSTA |
+| setup_slack_slow | min 0 | ns | 22.65 |  |  | stock flow, OpenSTA |
+| hold_slack_slow | min 0 | ns | 0.4157 |  |  | stock flow, OpenSTA |
+| setup_slack_fast | min 0 | ns | 29.04 |  |  | stock flow, OpenSTA |
+| hold_slack_fast | min 0 | ns | 0.1935 |  |  | stock flow, OpenSTA |
+| coarse_step_corners | max 2 | % |  | 0.9448 | 0.8715 | circuit |
+| vc_monotonic_corners | max 0 | steps |  | 0 | 0 | circuit |
 <!-- end of results table -->
 
 ## Curves
@@ -62,8 +108,11 @@ Frequency over the drift grid at fine code 128 and the trimmed coarse code, whol
 ![Spectrum of the dithered frequency](datasheet_dithered_spectrum.png)
 
 Spectrum of the period-by-period fractional frequency at fine word 514 (code 128.5), on the
-model at tt. The modulator's noise shaping pushes the code's quantisation error towards half
-the clock rate, and V_C's pole filters it.
+model at tt, after V_C has settled from reset. For a constant word the modulator repeats a
+pattern of four codes (128, 129, 129, 128), so all of its power lies at a quarter and half of
+the clock rate and none falls below them; V_C's pole (231 ns at tt) sets the size of the line.
+The curves come from the model's parameters that the model bench wrote at each corner in the
+same CI run (`model_corner.json`), and from the trim bench's printed figures.
 
 ## Layout
 
