@@ -21,31 +21,31 @@ Cw_vc vc 0 20f
 Cclk clk 0 50f
 
 * COARSE CODE COUNTER
-* Bit k toggles every 2^k slots of 100 ns, so slot n holds code n from 200 ns on. The
+* Bit k toggles every 2^k slots of 90 ns, so slot n holds code n from 200 ns on. The
 * longest discharge, code 127 at slow_cold, ends 79 ns into its slot.
-Vt0 t0_src 0 pulse(0 {vdd} 299.5n 1n 1n 99n 200n)
+Vt0 t0_src 0 pulse(0 {vdd} 289.5n 1n 1n 89n 180n)
 Rt0 t0_src t0 1k
-Vt1 t1_src 0 pulse(0 {vdd} 399.5n 1n 1n 199n 400n)
+Vt1 t1_src 0 pulse(0 {vdd} 379.5n 1n 1n 179n 360n)
 Rt1 t1_src t1 1k
-Vt2 t2_src 0 pulse(0 {vdd} 599.5n 1n 1n 399n 800n)
+Vt2 t2_src 0 pulse(0 {vdd} 559.5n 1n 1n 359n 720n)
 Rt2 t2_src t2 1k
-Vt3 t3_src 0 pulse(0 {vdd} 999.5n 1n 1n 799n 1600n)
+Vt3 t3_src 0 pulse(0 {vdd} 919.5n 1n 1n 719n 1440n)
 Rt3 t3_src t3 1k
-Vt4 t4_src 0 pulse(0 {vdd} 1799.5n 1n 1n 1599n 3200n)
+Vt4 t4_src 0 pulse(0 {vdd} 1639.5n 1n 1n 1439n 2880n)
 Rt4 t4_src t4 1k
-Vt5 t5_src 0 pulse(0 {vdd} 3399.5n 1n 1n 3199n 6400n)
+Vt5 t5_src 0 pulse(0 {vdd} 3079.5n 1n 1n 2879n 5760n)
 Rt5 t5_src t5 1k
-Vt6 t6_src 0 pulse(0 {vdd} 6599.5n 1n 1n 6399n 12800n)
+Vt6 t6_src 0 pulse(0 {vdd} 5959.5n 1n 1n 5759n 11520n)
 Rt6 t6_src t6 1k
 
 * DISCHARGE STARTS
 * A TRIP2 pulse 20 ns into each slot sets the latch, so cell 1 discharges.
-Vtrip2 trip2_src 0 pulse(0 {vdd} 220n 0.2n 0.2n 3n 100n)
+Vtrip2 trip2_src 0 pulse(0 {vdd} 220n 0.2n 0.2n 3n 90n)
 Rtrip2 trip2_src trip2 1k
 
 .ic v(xhc.q)=0 v(xhc.qb)={vdd} v(x1)={vdd}
 
-.tran 0.5n 13000n
+.tran 0.5n 11720n
 .control
 save trip1 trip2
 run

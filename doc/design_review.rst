@@ -58,7 +58,7 @@ bias, the DAC and the trim bank from their schematics, unless a row names anothe
      - Seven bits, a unit near 1.2% of C0, and the timing resistor sized for the trim range
        (R-8).
      - trim (in_range_low, in_range_high), coarse (10 mismatch samples)
-     - met: fine code 0 at most 15.13 MHz and 255 at least 16.71 MHz after the trim at every corner; coarse step at most 0.90% over 10 samples at tt and 0.94% at the other corners (slots of 100 ns)
+     - met: fine code 0 at most 15.13 MHz and 255 at least 16.71 MHz after the trim at every corner; coarse step at most 0.90% over 10 samples at tt and 0.94% at the other corners (slots of 90 ns)
    * - DR-5
      - The temperature null needs 830 ppm/K between the string's legs. p+ diffusion reaches
        745 and leaves 83 ppm/K of slope.
@@ -161,7 +161,7 @@ bias, the DAC and the trim bank from their schematics, unless a row names anothe
      - Whole-circuit decks on KLU, shorter records (osc 650 ns, wakeup 2.9 us after
        release, six periods a trim run), one trim confirmation run where the core decides,
        the trim's grid and fine runs in one ngspice session per supply, and coarse slots of
-       100 ns.
+       90 ns.
      - README, CPU time, and CI's wall time
      - missed by 0.7%: the CI run of commit 3292196, with the model, the logic and the drawn
        blocks, took 10,070 CPU seconds against 10,000 and 5,239 s on two cores, so it lands

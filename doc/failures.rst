@@ -294,9 +294,11 @@ the last with both blocks extracted.
   made without that start-up file had put 54 s on reading the kit, and that figure does
   not hold for the benches. The transient, and in it the DAC's 1,020 tree devices, remains
   what costs.
-- **Coarse bench slots.** Each code's slot went from 120 to 100 ns. The longest discharge,
-  code 127 at slow_cold, ends 79 ns into its slot, so the code still changes after the
-  trip. The largest step at slow_cold moved from 0.941% to 0.945%.
+- **Coarse bench slots.** Each code's slot went from 120 to 100 ns and then to 90 ns. The
+  longest discharge, code 127 at slow_cold, ends 79 ns into its slot, so the code still
+  changes after the trip. The largest step moved from 0.941% to 0.945% and then 0.935% at
+  slow_cold, and from 0.872% to 0.865% at fast_hot: V_C's divider and decap recover from the
+  comparator's kickback between discharges, and have less time to do so in a shorter slot.
 
 Planted faults
 --------------

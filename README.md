@@ -412,7 +412,7 @@ benches run once, at no corner (Logic).
 | wakeup | whole circuit at the codes of osc, PD released at 100 ns, record to 3 us, at least eight periods after the first 2 us down to 10 MHz; worst period from 2 us on against the mean of the last four | period_error_pct |
 | startup | bias with both comparators after PD release, and through a 10 ms supply ramp with PD low, 1% settling; whole circuit through a 1 us ramp with PD low, failing unless CLK runs | bias_ns |
 | trim | command: coarse code from a core-only ramp search at 1.8 V and 27 C, confirmed on the whole circuit, where a neighbouring code is run too unless the core predicts it at least 0.15% farther from 16 MHz than the best code measured; fine codes 0, 128 and 255 at the corner; 7-point supply and temperature grid at the trimmed codes, the grid and fine runs in one ngspice session for each supply; each whole-circuit record holds six periods of the expected frequency and 4% more | fine_low_mhz, fine_high_mhz, fine_down_pct, fine_up_pct, drift_pkpk_pct |
-| coarse | bias, one comparator, the half-cells and one trim bank; one discharge of cell 1 per coarse code in slots of 100 ns, V_C from a kit divider; 10 mismatch samples at tt, the nominal process at the other corners | step_max_pct |
+| coarse | bias, one comparator, the half-cells and one trim bank; one discharge of cell 1 per coarse code in slots of 90 ns, V_C from a kit divider; 10 mismatch samples at tt, the nominal process at the other corners | step_max_pct |
 | dac | DAC alone, DC sweep of all 256 codes; 5 mismatch samples at tt, the nominal process at the other corners | nonmonotonic_steps |
 | jitter | command: coarse trim as in trim, then the calibrated estimate (Jitter estimate and its calibration) at -40, 27 and 125 C | period_estimate_ps, with each stage's share |
 | model | command: the model's block simulations and one whole-circuit run at fine code 128 (Model) | mid_error_pct, with the parameters |
