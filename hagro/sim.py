@@ -87,15 +87,20 @@ def figure(name, number):
 
 # PINS
 
-def pin_sources(fine, coarse):
-    """Static CODE and TRIM pins through 1 kohm, from the hi and lo rails."""
+def pin_states(fine, coarse):
+    """High or low for each CODE pin c0..c7 and TRIM pin t0..t6."""
     if not 0 <= fine <= 255 or not 0 <= coarse <= 127:
         raise ValueError(f"codes out of range: fine {fine}, coarse {coarse}")
+    states = {f"c{bit}": bool(fine >> bit & 1) for bit in range(8)}
+    states.update({f"t{bit}": bool(coarse >> bit & 1) for bit in range(7)})
+    return states
+
+
+def pin_sources(fine, coarse):
+    """Static CODE and TRIM pins through 1 kohm, from the hi and lo rails."""
     lines = ["Vhi hi 0 {vdd}", "Vlo lo 0 0"]
-    for bit in range(8):
-        lines.append(f"Rc{bit} {'hi' if fine >> bit & 1 else 'lo'} c{bit} 1k")
-    for bit in range(7):
-        lines.append(f"Rt{bit} {'hi' if coarse >> bit & 1 else 'lo'} t{bit} 1k")
+    for pin, high in pin_states(fine, coarse).items():
+        lines.append(f"R{pin} {'hi' if high else 'lo'} {pin} 1k")
     return "\n".join(lines)
 
 
@@ -121,11 +126,7 @@ def record_ns(period):
 
 def pin_levels(fine, coarse, vdd):
     """Source name and level of every CODE and TRIM pin's driver."""
-    if not 0 <= fine <= 255 or not 0 <= coarse <= 127:
-        raise ValueError(f"codes out of range: fine {fine}, coarse {coarse}")
-    levels = {f"vpin_c{bit}": vdd if fine >> bit & 1 else 0.0 for bit in range(8)}
-    levels.update({f"vpin_t{bit}": vdd if coarse >> bit & 1 else 0.0 for bit in range(7)})
-    return levels
+    return {f"vpin_{pin}": vdd if high else 0.0 for pin, high in pin_states(fine, coarse).items()}
 
 
 def whole_deck(vdd, runs):
