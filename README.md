@@ -370,7 +370,7 @@ The project needs these on the machine:
 
 The two commands that do all their own set-up on a fresh machine:
 
-    make osc     # main job: the drawn blocks, then the whole circuit at tt, printing frequency and supply current
+    make osc     # main job: the drawn blocks and the synthesised modulator, then the whole circuit at tt, printing frequency and supply current
     make test    # pytest of the measurement code
 
 And while designing:
