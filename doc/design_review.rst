@@ -8,7 +8,7 @@ R-2. The first cut was then read as netlists and waveforms and its benches rerun
 which gave R-3 to R-5, and a reading of the revised plan gave R-6 to R-9.
 
 Status is taken from the CI run named in the README's results (the ``.ci/run`` of commit
-3292196 on a clean clone with two cores), where the comparator
+e7f606b on a clean clone with two cores), where the comparator
 and the half-cells are simulated from their extracted layouts (capacitance only) and the
 bias, the DAC and the trim bank from their schematics, unless a row names another run.
 
@@ -163,8 +163,8 @@ bias, the DAC and the trim bank from their schematics, unless a row names anothe
        the trim's grid and fine runs in one ngspice session per supply, and coarse slots of
        90 ns.
      - README, CPU time, and CI's wall time
-     - missed by 0.7%: the CI run of commit 3292196, with the model, the logic and the drawn
-       blocks, took 10,070 CPU seconds against 10,000 and 5,239 s on two cores, so it lands
+     - missed by 2 s: the CI run of commit e7f606b, with the model, the logic and the drawn
+       blocks, took 10,002 CPU seconds against 10,000 and 5,177 s on two cores, so it lands
        within 120 minutes; the longest run is trim at slow_cold, 1,027 s. The DAC's
        transmission-gate tree carries most of each whole-circuit step (README, CPU time).
        Listed in ``signoff/pending`` (cpu_budget)

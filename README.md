@@ -42,7 +42,7 @@ A seven-bit MIM bank trims the frequency once per part, and CODE[7:0] tunes it b
 
 ## Results
 
-Every figure below is from the `.ci/run` of commit 3292196 on a clean clone, with an empty
+Every figure below is from the `.ci/run` of commit e7f606b on a clean clone, with an empty
 HOME and two cores (taskset), on 2026-12-20 (`build/signoff/NAME/spec/values.csv` of each
 configuration, and the benches' own logs for the figures that no row judges). The datasheet
 (`doc/datasheet.md`) holds the same run's table of every row at every corner, and its curves.
@@ -69,7 +69,7 @@ other two corners.
 | frequency_every_corner | 10 to 24 MHz | 16.003 | 12.147 | 21.591 | circuit, with the modulator |
 | in_range_low | at most 16 MHz | 15.126 | 14.902 | 15.064 | circuit |
 | in_range_high | at least 16 MHz | 16.900 | 16.716 | 16.706 | circuit |
-| coarse_step (tt), coarse_step_corners | at most 2%; 10 samples at tt | 0.903 | 0.945 | 0.871 | circuit |
+| coarse_step (tt), coarse_step_corners | at most 2%; 10 samples at tt | 0.901 | 0.935 | 0.865 | circuit |
 | fine_range_down | at least 5% | 5.437 | 5.654 | 5.054 | circuit |
 | fine_range_up | at least 5% | 5.652 | 5.828 | 5.300 | circuit |
 | vc_monotonic (tt), vc_monotonic_corners | 0 steps; 5 samples at tt | 0 | 0 | 0 | circuit |
@@ -432,19 +432,21 @@ cell from its phase edge to a fixed 0.35 VDD.
 
 ## CPU time
 
-The `.ci/run` that made the results took 10,070 CPU seconds (9,949 user and 121 system, from
-`/usr/bin/time` around it, every child process included) and 5,239 s of wall time on two cores,
-against the architecture's 10,000 CPU seconds for the whole sign-off. The budget is missed by
-0.7%, and stands in `signoff/pending` (cpu_budget). For about 40 minutes of that run other
-simulations (the per-bench runs below) shared the machine on its other six cores, which may
-have raised its CPU time by a few per cent; it was not run again alone. The `signoff run` of
-`signoff/hagro.toml` took 4,746 s of wall time for its benches and 402 s for its three planted
-faults, and each drawn block's configuration under a minute.
+The `.ci/run` that made the results took 10,002 CPU seconds (9,887 user and 115 system, from
+`/usr/bin/time` around it, every child process included, the set-up steps too) and 5,177 s of
+wall time on two cores, with nothing else running on the machine, against the architecture's
+10,000 CPU seconds for the whole sign-off. The budget is missed by 2 s, and stands in
+`signoff/pending` (cpu_budget). The `signoff run` of `signoff/hagro.toml` took 4,799 s of wall
+time for its benches and 296 s for its three planted faults, and each drawn block's
+configuration under a minute. The CI run of commit 3292196, with coarse slots of 100 ns and
+other simulations sharing the machine for about 40 minutes, took 10,070 CPU seconds.
 
 CPU seconds (user and system) of each bench at each corner, from `/usr/bin/time` around
 `signoff sim signoff/hagro.toml BENCH --corner CORNER -j 1`, up to four such runs at a time on
 the 8-core machine. The benches that changed in this version (osc, trim, coarse, model, codes,
-dsm, flow) were run on commit 3292196; the others are the figures of the same benches on commit
+dsm, flow) were run on commit 3292196, whose benches differ from those of e7f606b only in the
+coarse bench's slots (100 ns there, 90 ns here), except osc at tt and trim at slow_cold, which
+were run earlier on the same benches, before the model was merged; the others are the figures of the same benches on commit
 7aeaddb, whose circuits and decks they share. At tt the coarse, dac and codes figures hold their
 mismatch samples and one nominal run, and at the other corners the nominal run alone. Every
 ngspice run is single-threaded.
@@ -456,7 +458,7 @@ ngspice run is single-threaded.
 | wakeup | 669 | 566 | 780 | 2,015 | 7aeaddb |
 | startup | 431 | 381 | 466 | 1,278 | 7aeaddb |
 | trim | 801 | 1,027 | 956 | 2,784 | 3292196 |
-| coarse (10 samples at tt) | 1,424 | 190 | 201 | 1,815 | tt on 3292196, the others on 7aeaddb with 120 ns slots |
+| coarse (10 samples at tt) | 1,424 | 190 | 201 | 1,815 | tt on 3292196 with 100 ns slots, the others on 7aeaddb with 120 ns slots |
 | dac (5 samples at tt) | 389 | 73 | 72 | 534 | 7aeaddb |
 | jitter (three temperatures) | 324 | 253 | 276 | 853 | 7aeaddb |
 | model | 132 | 136 | 162 | 430 | 3292196 |
@@ -474,7 +476,8 @@ against 157 s. The specification names the transmission-gate tree, so the tree s
 modulator added about 75 s at tt and 150 s at fast_hot to the osc bench: each CLK edge is an
 event of the bridge into Icarus, and ngspice steps finely around it. With its grid and fine runs in
 sessions the trim bench went from 2,981 to 2,784 s, and with slots of 100 ns instead of 120 the
-coarse bench at tt from 2,027 to 1,424 s, part of that from a quieter machine. The coarse bench went from 76 s a run at slow_cold on the first cut's schematics to
+coarse bench at tt from 2,027 to 1,424 s, part of that from a quieter machine. Slots of 90 ns
+took a further 10% of the coarse bench's record. The coarse bench went from 76 s a run at slow_cold on the first cut's schematics to
 190 s with the reworked comparator and both blocks extracted; Magic extracts every finger as a
 device, 110 in the comparator against 27 in its schematic.
 
@@ -545,6 +548,6 @@ The comparator and the half-cells are drawn and extracted, and every row of
 the model's agreement and code step, and the modulator's bench, reset test and flow. Jitter is
 met on the calibrated estimate. `signoff run` ends SIGNOFF PASS for `hagro` and
 `hagro_halfcells`, and SIGNOFF OPEN for `hagro_comparator`, whose delay row is missed after two
-attempts. Also open, in `signoff/pending`: the sign-off's CPU time, 0.7% above its budget; the
+attempts. Also open, in `signoff/pending`: the sign-off's CPU time, 2 s above its budget; the
 loop-delay budget (Loop delay); and the first stage's noise share at fast_hot and 125 C, 2%
 above its budget.

@@ -42,7 +42,7 @@ and C high) and fast_hot (ff, 1.98 V, 125 C, R and C low).
 ## Results
 
 The table is written by `hagro/datasheet.py` (`make datasheet`) from the `.ci/run` of commit
-3292196 on a clean clone, with two cores, on 2026-12-20 (`build/signoff/hagro/spec/values.csv`).
+e7f606b on a clean clone, with two cores, on 2026-12-20 (`build/signoff/hagro/spec/values.csv`).
 Each cell is the worst value at that corner, over the temperatures of the jitter row and over
 the mismatch samples where a row has them; rows with samples run them at tt alone. The view
 column says what the figure comes from:
@@ -67,7 +67,7 @@ extracted layout, and is not met.
 | frequency_every_corner | min 10, max 24 | MHz | 16 | 12.15 | 21.59 | circuit |
 | in_range_low | max 16 | MHz | 15.13 | 14.9 | 15.06 | circuit |
 | in_range_high | min 16 | MHz | 16.9 | 16.72 | 16.71 | circuit |
-| coarse_step, worst of 10 samples | max 2 | % | 0.9028 |  |  | circuit |
+| coarse_step, worst of 10 samples | max 2 | % | 0.9008 |  |  | circuit |
 | fine_range_down | min 5 | % | 5.437 | 5.654 | 5.054 | circuit |
 | fine_range_up | min 5 | % | 5.652 | 5.828 | 5.3 | circuit |
 | vc_monotonic, worst of 5 samples | max 0 | steps | 0 |  |  | circuit |
@@ -88,7 +88,7 @@ extracted layout, and is not met.
 | hold_slack_slow | min 0 | ns | 0.4157 |  |  | stock flow, OpenSTA |
 | setup_slack_fast | min 0 | ns | 29.04 |  |  | stock flow, OpenSTA |
 | hold_slack_fast | min 0 | ns | 0.1935 |  |  | stock flow, OpenSTA |
-| coarse_step_corners | max 2 | % |  | 0.9448 | 0.8715 | circuit |
+| coarse_step_corners | max 2 | % |  | 0.9355 | 0.8649 | circuit |
 | vc_monotonic_corners | max 0 | steps |  | 0 | 0 | circuit |
 <!-- end of results table -->
 
