@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from hagro import dsm, noise
+from hagro import dsm, noise, waveform
 
 FINE_CODES = 256
 COARSE_CODES = 128
@@ -151,8 +151,8 @@ def closest_coarse(params, fine, target_hz):
 
 def max_step_ppm(params, coarse):
     """Largest frequency step between adjacent fine codes, in ppm."""
-    freq = np.array([frequency(params, code, coarse) for code in range(FINE_CODES)])
-    return float(np.max(np.abs(freq[1:] / freq[:-1] - 1)) * 1e6)
+    step, _ = waveform.largest_step_pct([frequency(params, code, coarse) for code in range(FINE_CODES)])
+    return step * 1e4
 
 
 # V_C POLE AND MODULATOR
@@ -197,8 +197,8 @@ def dithered_ppm(params, coarse, count=AVERAGED_PERIODS):
     """Largest step of the mean frequency between adjacent fine words in the modulator's range,
     in ppm."""
     words = range(dsm.FINE_LOW, dsm.FINE_HIGH + 1)
-    freq = np.array([mean_frequency(params, word, coarse, count) for word in words])
-    return float(np.max(np.abs(freq[1:] / freq[:-1] - 1)) * 1e6)
+    step, _ = waveform.largest_step_pct([mean_frequency(params, word, coarse, count) for word in words])
+    return step * 1e4
 
 
 def spectrum(params, word, coarse, count=4096, settle=0):
