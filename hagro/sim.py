@@ -162,33 +162,59 @@ set wr_vecnames
 .endc"""
 
 
-def whole_frequencies(runner, vdd, points):
-    """Frequencies of the whole circuit in Hz at one supply, one for each point
-    (fine, coarse, temp, expected_hz), over records sized for expected_hz.
+def whole_tables(runner, vdd, points, settle_ns=0):
+    """CLK tables of the whole circuit at one supply, one for each point
+    (fine, coarse, temp, expected_hz), over records that run settle_ns and then hold
+    RECORD_PERIODS of expected_hz.
 
     A point slower than the margin allows is run once more, over a record sized from the
-    edges that the first run found.
+    edges that the first run found after settle_ns.
     """
-    runs = [(fine, coarse, temp, record_ns(1 / expected)) for fine, coarse, temp, expected in points]
+    start = settle_ns * 1e-9
+    runs = [(fine, coarse, temp, settle_ns + record_ns(1 / expected))
+            for fine, coarse, temp, expected in points]
     stem, _ = runner.run("whole", whole_deck(vdd, runs), vdd, runs[0][2])
     tables = [runner.table(f"{stem}_{index}", ["v(clk)"]) for index in range(len(runs))]
 
     again = {}
     for index, table in enumerate(tables):
         edges = waveform.crossings(table["time"], table["v(clk)"], vdd / 2, "rise")
+        edges = edges[edges >= start]
         if len(edges) < SKIPPED_PERIODS + MEASURED_PERIODS + 1:
             period = float(np.mean(np.diff(edges))) if len(edges) >= 2 else 2 / points[index][3]
-            stop_ns = max(record_ns(period), 2 * runs[index][3])
+            stop_ns = settle_ns + max(record_ns(period), 2 * (runs[index][3] - settle_ns))
             print(f"{stem}_{index}: {len(edges)} rising edges in {table['time'][-1] * 1e9:.0f} ns, "
-                  f"run again over {stop_ns} ns")
+                  f"{settle_ns} ns of them settling, run again over {stop_ns} ns")
             again[index] = runs[index][:3] + (stop_ns,)
     if again:
         stem, _ = runner.run("whole", whole_deck(vdd, list(again.values())), vdd, runs[0][2])
         for order, index in enumerate(again):
             tables[index] = runner.table(f"{stem}_{order}", ["v(clk)"])
+    return tables
 
+
+def whole_frequencies(runner, vdd, points):
+    """Frequencies of the whole circuit in Hz at one supply, one for each point
+    (fine, coarse, temp, expected_hz), over records sized for expected_hz."""
     return [waveform.frequency(table["time"], table["v(clk)"], vdd / 2, skip=SKIPPED_PERIODS,
-                               minimum=MEASURED_PERIODS) for table in tables]
+                               minimum=MEASURED_PERIODS) for table in whole_tables(runner, vdd, points)]
+
+
+SETTLED_PERIODS = 4
+
+
+def settled_frequencies(runner, vdd, points, settle_ns):
+    """Frequencies of the whole circuit in Hz over the whole periods that start after
+    settle_ns, one for each point (fine, coarse, temp, expected_hz). Each comes with the change
+    of the mean period from the first half of those periods to the second, in ppm."""
+    results = []
+    for table in whole_tables(runner, vdd, points, settle_ns):
+        periods = waveform.periods(table["time"], table["v(clk)"], vdd / 2, skip=0,
+                                   minimum=SETTLED_PERIODS, start=settle_ns * 1e-9)
+        half = len(periods) // 2
+        change = (float(np.mean(periods[-half:])) / float(np.mean(periods[:half])) - 1) * 1e6
+        results.append((1 / float(np.mean(periods)), change))
+    return results
 
 
 def whole_frequency(runner, fine, coarse, vdd, temp, expected_hz):

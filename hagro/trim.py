@@ -14,6 +14,10 @@ CONFIRM_RUNS = 4
 # run on the whole circuit. Predictions from the core were within 0.03% of the whole circuit.
 PREDICTION_MARGIN = 0.0015
 FINE_SPAN = 0.06  # expected fine range on either side, for the record length
+# The fine range is narrowest hot and at the low supply. Those records start as the others do
+# and run a microsecond first, because the period still moves by about 0.5% while V_C settles.
+HOT = (125, 1.62)
+HOT_SETTLE_NS = 1000
 
 
 def grid_name(temp, vdd):
@@ -107,6 +111,16 @@ def main():
         drift = waveform.peak_to_peak_pct([grid[point] for point in GRID], trimmed)
         print("grid " + ", ".join(f"{point[0]} C {point[1]} V: {grid[point] / 1e6:.4f} MHz" for point in GRID))
         mid, low, high = grid[(temp, vdd)], fine[0], fine[255]
+
+        # fine range at the hot end of the low supply, on settled records
+        expected = {0: trimmed * (1 - FINE_SPAN), MID_CODE: trimmed, 255: trimmed * (1 + FINE_SPAN)}
+        points = [(code, coarse, HOT[0], freq) for code, freq in expected.items()]
+        hot = dict(zip(expected, sim.settled_frequencies(runner, HOT[1], points, HOT_SETTLE_NS)))
+        print(f"{HOT[0]} C {HOT[1]} V after {HOT_SETTLE_NS} ns: " + ", ".join(
+            f"code {code}: {freq / 1e6:.4f} MHz, period moved {change:+.0f} ppm"
+            for code, (freq, change) in hot.items()))
+        hot_low, hot_mid, hot_high = (hot[code][0] for code in (0, MID_CODE, 255))
+        hot_settle = max(abs(change) for _, change in hot.values())
     except (SimulationError, WaveformError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
@@ -120,6 +134,12 @@ def main():
     sim.figure("drift_pkpk_pct", drift)
     for point in GRID:
         sim.figure(grid_name(*point), grid[point] / 1e6)
+    sim.figure("hot_low_mhz", hot_low / 1e6)
+    sim.figure("hot_mid_mhz", hot_mid / 1e6)
+    sim.figure("hot_high_mhz", hot_high / 1e6)
+    sim.figure("hot_down_pct", (hot_mid - hot_low) / hot_mid * 100)
+    sim.figure("hot_up_pct", (hot_high - hot_mid) / hot_mid * 100)
+    sim.figure("hot_settle_ppm", hot_settle)
     return 0
 
 

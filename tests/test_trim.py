@@ -45,13 +45,15 @@ class SquareRunner:
         return stem, ""
 
     def write(self, name, period, stop):
+        # a period may also be a function of the time at which it starts
+        period_at = period if callable(period) else lambda start: period
         time = [0.0]
         value = [VDD]
-        edge = period / 2
+        edge = period_at(0.0) / 2
         while edge < stop:
             time += [edge - 0.1e-9, edge + 0.1e-9]
             value += value[-1:] + [VDD - value[-1]]
-            edge += period / 2
+            edge += period_at(edge) / 2
         time.append(stop)
         value.append(value[-1])
         rows = [" time v(clk)"] + [f" {t:.12e} {v:.6e}" for t, v in zip(time, value)]
@@ -125,6 +127,41 @@ def test_whole_frequency_garbled_table_fails(tmp_path):
 
     with pytest.raises(WaveformError, match="not a number"):
         sim.whole_frequency(Garbled(tmp_path, lambda fine, coarse: 62.5e-9), 128, 36, VDD, 27, 16e6)
+
+
+# SETTLED RECORDS
+
+def test_settled_frequency_reads_only_after_the_settling(tmp_path):
+    # 70 ns while settling, 62.5 ns after it
+    runner = SquareRunner(tmp_path, lambda fine, coarse: lambda t: 70e-9 if t < 1e-6 else 62.5e-9)
+    [(freq, change)] = sim.settled_frequencies(runner, VDD, [(128, 36, 125, 16e6)], 1000)
+    assert freq == pytest.approx(16e6, rel=1e-6)
+    assert change == pytest.approx(0, abs=1e-3)
+    assert runner.stops == [pytest.approx(1392e-9)]
+
+
+@pytest.mark.parametrize("slope", [1e-3, -1e-3])
+def test_settled_change_has_the_sign_of_the_drift(tmp_path, slope):
+    # The period moves by slope per microsecond. The record holds five or six periods after
+    # the settling, centred near 1.2 us, and the centres of its halves lie three periods apart.
+    runner = SquareRunner(tmp_path, lambda fine, coarse: lambda t: 62.5e-9 * (1 + slope * t / 1e-6))
+    [(freq, change)] = sim.settled_frequencies(runner, VDD, [(128, 36, 125, 16e6)], 1000)
+    assert freq == pytest.approx(16e6 / (1 + slope * 1.2), rel=2e-4)
+    assert change == pytest.approx(slope * 0.1875e6, rel=0.05)
+
+
+def test_settled_frequency_reruns_a_short_record(tmp_path):
+    runner = SquareRunner(tmp_path, lambda fine, coarse: lambda t: 75e-9)
+    [(freq, _)] = sim.settled_frequencies(runner, VDD, [(128, 36, 125, 16e6)], 1000)
+    assert freq == pytest.approx(1 / 75e-9, rel=1e-6)
+    assert len(runner.stops) == 2
+    assert runner.stops[1] >= 1e-6 + 6 * 75e-9
+
+
+def test_settled_frequency_without_clock_fails(tmp_path):
+    runner = SquareRunner(tmp_path, lambda fine, coarse: lambda t: 62.5e-9 if t < 1e-6 else 10e-6)
+    with pytest.raises(WaveformError, match="fewer than the 4 required"):
+        sim.settled_frequencies(runner, VDD, [(128, 36, 125, 16e6)], 1000)
 
 
 # CONFIRMATION OF THE SEED
