@@ -208,6 +208,12 @@ bias, the DAC and the trim bank from their schematics, unless a row names anothe
        ``dsm_second_feedback_dropped``
      - met: failures 0 and reset_unknowns 0; the planted fault fails modulator_bench in
        signoff's faults check
+   * - R-11
+     - At 1.62 V and 125 C the range below mid was 4.89% at tt and fast_hot.
+     - major
+     - An n+ shunt across the tap segment raises the span's TC.
+     - trim (fine_range_down_hot, fine_range_up_hot)
+     - met: at least 5.10% below and 5.33% above
 
 Jitter calibration
 ------------------

@@ -163,6 +163,24 @@ These were met on the drawn comparator and its extracted netlist (capacitance on
 DAC
 ---
 
+- **Fine range widened by the units alone (R-11).** Tap units of 6 by 2.2 um in place of 3 by
+  1 um widened alpha's span by 9% and took fine_range_down at fast_hot from 5.05 to 5.52%,
+  but every code step grew with it, and the dithered resolution (a stretch row of 120 ppm)
+  went to 124.6, 130.2 and 117.2 ppm at tt, slow_cold and fast_hot (trim and codes benches,
+  extracted comparator and half-cells). The range was short hot and the step coarsest cold,
+  so the span must grow with temperature.
+- **Fine range short at 1.62 V and 125 C.** There the range below the mid code was 4.886% at
+  tt and 4.890% at fast_hot, and 5.005% at slow_cold (trim bench, settled records, extracted
+  comparator and half-cells). The n+ lower leg raises alpha as it warms, so ln(alpha(128) /
+  alpha(0)) fell from 0.0685 at 27 C to 0.0657 at 125 C at tt, and at the low supply the
+  comparator's delay moves with V_C and takes part of the span. The corners' own benches
+  never ran hot below 1.98 V. An n+ shunt across the tap segment now carries 35% of its
+  current and raises the span's TC from about 70 to 240 ppm/K, and the units grew to 4.8 by
+  2.57 um. The range below mid there is 5.146, 5.095 and 5.291% (same bench). Scaled from
+  the DAC's operating points, widening the span alone by the 4% that tt allows would have
+  lifted slow_cold's dithered resolution to about 124 ppm, and n+ shares of 45 to 65% took
+  the slow process's range at 125 C below the 35% share's, because n+ moves less with the
+  resistor corner than poly does.
 - **Tree resistance.** Minimum-width low-VT NMOS gates gave 6.7 kohm per level at slow_cold.
   At w = 2 they give 0.7 to 0.9 kohm.
 - **Select edges.** Bit drivers with wp = 2.5 wn rose in 0.8 to 1.3 ns at slow_cold. With

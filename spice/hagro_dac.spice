@@ -50,22 +50,22 @@ cc1 c1 VSS 2f $ wire
 
 * SLICE OF 16 UNITS WITH ITS TREE
 .subckt hagro_dac_slice BOT TOP OUT S0 S0B S1 S1B S2 S2B S3 S3B VDD VSS
-xr0 BOT t1 sky130_fd_pr__res_generic_po w=3 l=1 $ 16.4 ohm unit, 255 units make 4.6% of the string
-xr1 t1 t2 sky130_fd_pr__res_generic_po w=3 l=1 $ unit
-xr2 t2 t3 sky130_fd_pr__res_generic_po w=3 l=1 $ unit
-xr3 t3 t4 sky130_fd_pr__res_generic_po w=3 l=1 $ unit
-xr4 t4 t5 sky130_fd_pr__res_generic_po w=3 l=1 $ unit
-xr5 t5 t6 sky130_fd_pr__res_generic_po w=3 l=1 $ unit
-xr6 t6 t7 sky130_fd_pr__res_generic_po w=3 l=1 $ unit
-xr7 t7 t8 sky130_fd_pr__res_generic_po w=3 l=1 $ unit
-xr8 t8 t9 sky130_fd_pr__res_generic_po w=3 l=1 $ unit
-xr9 t9 t10 sky130_fd_pr__res_generic_po w=3 l=1 $ unit
-xr10 t10 t11 sky130_fd_pr__res_generic_po w=3 l=1 $ unit
-xr11 t11 t12 sky130_fd_pr__res_generic_po w=3 l=1 $ unit
-xr12 t12 t13 sky130_fd_pr__res_generic_po w=3 l=1 $ unit
-xr13 t13 t14 sky130_fd_pr__res_generic_po w=3 l=1 $ unit
-xr14 t14 t15 sky130_fd_pr__res_generic_po w=3 l=1 $ unit
-xr15 t15 TOP sky130_fd_pr__res_generic_po w=3 l=1 $ unit
+xr0 BOT t1 sky130_fd_pr__res_generic_po w=4.8 l=2.57 $ 26 ohm unit, 6.7 kohm in all beside the shunt, 12 um^2 for 3.4% unit mismatch
+xr1 t1 t2 sky130_fd_pr__res_generic_po w=4.8 l=2.57 $ unit
+xr2 t2 t3 sky130_fd_pr__res_generic_po w=4.8 l=2.57 $ unit
+xr3 t3 t4 sky130_fd_pr__res_generic_po w=4.8 l=2.57 $ unit
+xr4 t4 t5 sky130_fd_pr__res_generic_po w=4.8 l=2.57 $ unit
+xr5 t5 t6 sky130_fd_pr__res_generic_po w=4.8 l=2.57 $ unit
+xr6 t6 t7 sky130_fd_pr__res_generic_po w=4.8 l=2.57 $ unit
+xr7 t7 t8 sky130_fd_pr__res_generic_po w=4.8 l=2.57 $ unit
+xr8 t8 t9 sky130_fd_pr__res_generic_po w=4.8 l=2.57 $ unit
+xr9 t9 t10 sky130_fd_pr__res_generic_po w=4.8 l=2.57 $ unit
+xr10 t10 t11 sky130_fd_pr__res_generic_po w=4.8 l=2.57 $ unit
+xr11 t11 t12 sky130_fd_pr__res_generic_po w=4.8 l=2.57 $ unit
+xr12 t12 t13 sky130_fd_pr__res_generic_po w=4.8 l=2.57 $ unit
+xr13 t13 t14 sky130_fd_pr__res_generic_po w=4.8 l=2.57 $ unit
+xr14 t14 t15 sky130_fd_pr__res_generic_po w=4.8 l=2.57 $ unit
+xr15 t15 TOP sky130_fd_pr__res_generic_po w=4.8 l=2.57 $ unit
 
 xtree BOT t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 OUT
 + S0 S0B S1 S1B S2 S2B S3 S3B VDD VSS hagro_dac_mux16
@@ -101,10 +101,10 @@ xpdbuf pdb hdr VDD VSS hagro_dac_inv wn=1 wp=2.5 $ 0.2 pF header gate, edge not 
 xhdr top hdr VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 82 ohm at slow_cold, l=0.25 keeps ff 125 C leakage near 4 nA
 
 * UPPER LEG
-xup0 top u1 VSS sky130_fd_pr__res_high_po w=1.41 l=60.25 $ 56.7 kohm with the header puts code 0 at alpha 0.327
-xup1 u1 u2 VSS sky130_fd_pr__res_high_po w=1.41 l=60.25 $ quarter of the upper leg
-xup2 u2 u3 VSS sky130_fd_pr__res_high_po w=1.41 l=60.25 $ quarter of the upper leg
-xup3 u3 s16 VSS sky130_fd_pr__res_high_po w=1.41 l=60.25 $ quarter of the upper leg
+xup0 top u1 VSS sky130_fd_pr__res_high_po w=1.41 l=59.9 $ 56.4 kohm with the header puts code 0 at alpha 0.326
+xup1 u1 u2 VSS sky130_fd_pr__res_high_po w=1.41 l=59.9 $ quarter of the upper leg
+xup2 u2 u3 VSS sky130_fd_pr__res_high_po w=1.41 l=59.9 $ quarter of the upper leg
+xup3 u3 s16 VSS sky130_fd_pr__res_high_po w=1.41 l=59.9 $ quarter of the upper leg
 
 * TAP SEGMENT, 16 SLICES
 xslice15 s15 s16 o15 c0 c0b c1 c1b c2 c2b c3 c3b VDD VSS hagro_dac_slice
@@ -124,14 +124,24 @@ xslice2 s2 s3 o2 c0 c0b c1 c1b c2 c2b c3 c3b VDD VSS hagro_dac_slice
 xslice1 s1 s2 o1 c0 c0b c1 c1b c2 c2b c3 c3b VDD VSS hagro_dac_slice
 xslice0 s0 s1 o0 c0 c0b c1 c1b c2 c2b c3 c3b VDD VSS hagro_dac_slice
 
+* SEGMENT SHUNT
+* The n+ shunt carries 35% of the segment's current and raises the TC of the span from about
+* 70 to 240 ppm/K. The fine range then widens most at the hot end, where the loop delay takes
+* more of it, and least at the cold end, where the code step is largest. Tap units of n+
+* would hang their junction on every tap.
+xshunt3 s16 shunt3 VSS sky130_fd_pr__res_generic_nd w=1 l=26.2 $ 12.4 kohm of n+ across the units' 6.7 kohm
+xshunt2 shunt3 shunt2 VSS sky130_fd_pr__res_generic_nd w=1 l=26.2 $ quarter of the shunt
+xshunt1 shunt2 shunt1 VSS sky130_fd_pr__res_generic_nd w=1 l=26.2 $ quarter of the shunt
+xshunt0 shunt1 s0 VSS sky130_fd_pr__res_generic_nd w=1 l=26.2 $ quarter of the shunt
+
 * LOWER LEG
 * The n+ share sets the temperature null. Shorten xadj for more correction at the hot end,
 * then restore alpha with the upper leg.
 xadj s0 n4 VSS sky130_fd_pr__res_high_po w=1.41 l=1 $ 0.5 kohm, the retuning handle
-xlow3 n4 n3 VSS sky130_fd_pr__res_generic_nd w=1 l=61.6 $ n+ 1422 ppm/K, leg of 29.2 kohm nulls R ln(1/alpha)
-xlow2 n3 n2 VSS sky130_fd_pr__res_generic_nd w=1 l=61.6 $ quarter of the n+ leg
-xlow1 n2 n1 VSS sky130_fd_pr__res_generic_nd w=1 l=61.6 $ quarter of the n+ leg
-xlow0 n1 VSS VSS sky130_fd_pr__res_generic_nd w=1 l=61.6 $ quarter of the n+ leg, at VSS for low junction bias
+xlow3 n4 n3 VSS sky130_fd_pr__res_generic_nd w=1 l=61.2 $ n+ 1422 ppm/K, leg of 29.0 kohm nulls R ln(1/alpha)
+xlow2 n3 n2 VSS sky130_fd_pr__res_generic_nd w=1 l=61.2 $ quarter of the n+ leg
+xlow1 n2 n1 VSS sky130_fd_pr__res_generic_nd w=1 l=61.2 $ quarter of the n+ leg
+xlow0 n1 VSS VSS sky130_fd_pr__res_generic_nd w=1 l=61.2 $ quarter of the n+ leg, at VSS for low junction bias
 
 * SLICE SELECT AND DECAP
 xtree o0 o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 o11 o12 o13 o14 o15 VC
@@ -167,6 +177,9 @@ cn1 n1 VSS 3f $ wire
 cn2 n2 VSS 3f $ wire
 cn3 n3 VSS 3f $ wire
 cn4 n4 VSS 2f $ wire
+cshunt1 shunt1 VSS 2f $ wire
+cshunt2 shunt2 VSS 2f $ wire
+cshunt3 shunt3 VSS 2f $ wire
 cs0 s0 VSS 2f $ wire
 cs1 s1 VSS 2f $ wire
 cs2 s2 VSS 2f $ wire

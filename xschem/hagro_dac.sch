@@ -43,27 +43,27 @@ T {UPPER LEG} 560 -320 0 0 0.3 0.3 {}
 N 520 -470 520 -440 {}
 N 520 -440 520 -410 {}
 C {devices/lab_pin.sym} 520 -440 0 0 {name=l10 lab=top}
-C {sky130_fd_pr/res_high_po.sym} 520 -380 0 0 {name=up0 W=1.41 L=60.25 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 520 -380 0 0 {name=up0 W=1.41 L=59.9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 500 -380 0 0 {name=l11 lab=VSS}
 N 520 -350 520 -330 {}
 N 520 -330 520 -310 {}
 C {devices/lab_pin.sym} 520 -330 0 0 {name=l12 lab=u1}
-C {sky130_fd_pr/res_high_po.sym} 520 -280 0 0 {name=up1 W=1.41 L=60.25 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 520 -280 0 0 {name=up1 W=1.41 L=59.9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 500 -280 0 0 {name=l13 lab=VSS}
 N 520 -250 520 -230 {}
 N 520 -230 520 -210 {}
 C {devices/lab_pin.sym} 520 -230 0 0 {name=l14 lab=u2}
-C {sky130_fd_pr/res_high_po.sym} 520 -180 0 0 {name=up2 W=1.41 L=60.25 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 520 -180 0 0 {name=up2 W=1.41 L=59.9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 500 -180 0 0 {name=l15 lab=VSS}
 N 520 -150 520 -130 {}
 N 520 -130 520 -110 {}
 C {devices/lab_pin.sym} 520 -130 0 0 {name=l16 lab=u3}
-C {sky130_fd_pr/res_high_po.sym} 520 -80 0 0 {name=up3 W=1.41 L=60.25 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 520 -80 0 0 {name=up3 W=1.41 L=59.9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 500 -80 0 0 {name=l17 lab=VSS}
 N 520 -50 520 -20 {}
 C {devices/lab_pin.sym} 520 -20 0 1 {name=l18 lab=s[16]}
-T {xup0: 56.7 kohm with the header
-puts code 0 at alpha 0.327
+T {xup0: 56.4 kohm with the header
+puts code 0 at alpha 0.326
 xup1..xup3: quarters of the upper leg} 640 -280 0 0 0.22 0.22 {layer=8}
 
 T {TAP SEGMENT, 16 SLICES} 840 -160 0 0 0.3 0.3 {}
@@ -82,6 +82,34 @@ C {devices/lab_pin.sym} 1030 100 3 0 {name=l29 lab=c2b}
 C {devices/lab_pin.sym} 1050 100 3 0 {name=l30 lab=c3}
 C {devices/lab_pin.sym} 1070 100 3 0 {name=l31 lab=c3b}
 
+T {SEGMENT SHUNT} 1200 -640 0 0 0.3 0.3 {}
+T {The n+ shunt carries 35% of the segment's current and raises the
+TC of the span from about 70 to 240 ppm/K. The fine range then
+widens most at the hot end, where the loop delay takes more of it,
+and least at the cold end, where the code step is largest. Tap units
+of n+ would hang their junction on every tap.} 1360 -600 0 0 0.22 0.22 {layer=8}
+C {devices/lab_pin.sym} 1240 -600 0 1 {name=l130 lab=s[16]}
+C {sky130_fd_pr/res_generic_nd.sym} 1240 -570 0 0 {name=shunt3 W=1 L=26.2 model=res_generic_nd spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1220 -570 0 0 {name=l131 lab=VSS}
+N 1240 -540 1240 -520 {}
+N 1240 -520 1240 -500 {}
+C {devices/lab_pin.sym} 1240 -520 0 0 {name=l132 lab=shunt3}
+C {sky130_fd_pr/res_generic_nd.sym} 1240 -470 0 0 {name=shunt2 W=1 L=26.2 model=res_generic_nd spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1220 -470 0 0 {name=l133 lab=VSS}
+N 1240 -440 1240 -420 {}
+N 1240 -420 1240 -400 {}
+C {devices/lab_pin.sym} 1240 -420 0 0 {name=l134 lab=shunt2}
+C {sky130_fd_pr/res_generic_nd.sym} 1240 -370 0 0 {name=shunt1 W=1 L=26.2 model=res_generic_nd spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1220 -370 0 0 {name=l135 lab=VSS}
+N 1240 -340 1240 -320 {}
+N 1240 -320 1240 -300 {}
+C {devices/lab_pin.sym} 1240 -320 0 0 {name=l136 lab=shunt1}
+C {sky130_fd_pr/res_generic_nd.sym} 1240 -270 0 0 {name=shunt0 W=1 L=26.2 model=res_generic_nd spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1220 -270 0 0 {name=l137 lab=VSS}
+C {devices/lab_pin.sym} 1240 -240 0 1 {name=l138 lab=s[0]}
+T {xshunt3: 12.4 kohm of n+ across the units' 6.7 kohm
+xshunt2..xshunt0: quarters of the shunt} 1360 -460 0 0 0.22 0.22 {layer=8}
+
 T {LOWER LEG} 560 140 0 0 0.3 0.3 {}
 T {The n+ share sets the temperature null. Shorten xadj for more
 correction at the hot end, then restore alpha with the upper leg.} 640 180 0 0 0.22 0.22 {layer=8}
@@ -91,26 +119,26 @@ C {devices/lab_pin.sym} 500 200 0 0 {name=l33 lab=VSS}
 N 520 230 520 250 {}
 N 520 250 520 270 {}
 C {devices/lab_pin.sym} 520 250 0 0 {name=l34 lab=n4}
-C {sky130_fd_pr/res_generic_nd.sym} 520 300 0 0 {name=low3 W=1 L=61.6 model=res_generic_nd spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_nd.sym} 520 300 0 0 {name=low3 W=1 L=61.2 model=res_generic_nd spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 500 300 0 0 {name=l35 lab=VSS}
 N 520 330 520 350 {}
 N 520 350 520 370 {}
 C {devices/lab_pin.sym} 520 350 0 0 {name=l36 lab=n3}
-C {sky130_fd_pr/res_generic_nd.sym} 520 400 0 0 {name=low2 W=1 L=61.6 model=res_generic_nd spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_nd.sym} 520 400 0 0 {name=low2 W=1 L=61.2 model=res_generic_nd spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 500 400 0 0 {name=l37 lab=VSS}
 N 520 430 520 450 {}
 N 520 450 520 470 {}
 C {devices/lab_pin.sym} 520 450 0 0 {name=l38 lab=n2}
-C {sky130_fd_pr/res_generic_nd.sym} 520 500 0 0 {name=low1 W=1 L=61.6 model=res_generic_nd spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_nd.sym} 520 500 0 0 {name=low1 W=1 L=61.2 model=res_generic_nd spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 500 500 0 0 {name=l39 lab=VSS}
 N 520 530 520 550 {}
 N 520 550 520 570 {}
 C {devices/lab_pin.sym} 520 550 0 0 {name=l40 lab=n1}
-C {sky130_fd_pr/res_generic_nd.sym} 520 600 0 0 {name=low0 W=1 L=61.6 model=res_generic_nd spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_nd.sym} 520 600 0 0 {name=low0 W=1 L=61.2 model=res_generic_nd spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 500 600 0 0 {name=l41 lab=VSS}
 C {devices/lab_pin.sym} 520 630 0 1 {name=l42 lab=VSS}
 T {xadj: 0.5 kohm, the retuning handle
-xlow3: n+ 1422 ppm/K, leg of 29.2 kohm nulls R ln(1/alpha)
+xlow3: n+ 1422 ppm/K, leg of 29.0 kohm nulls R ln(1/alpha)
 xlow2, xlow1: quarters of the n+ leg
 xlow0: quarter of the n+ leg, at VSS for low junction bias} 640 260 0 0 0.22 0.22 {layer=8}
 
@@ -231,6 +259,9 @@ C {devices/lab_pin.sym} 600 1130 0 1 {name=l115 lab=VSS}
 C {devices/capa.sym} 750 1100 0 0 {name=cn4 value=2f m=1}
 C {devices/lab_pin.sym} 750 1070 0 1 {name=l116 lab=n4}
 C {devices/lab_pin.sym} 750 1130 0 1 {name=l117 lab=VSS}
+C {devices/capa.sym} 1900 1100 0 0 {name=cshunt[3:1] value=2f m=1}
+C {devices/lab_pin.sym} 1900 1070 0 1 {name=l139 lab=shunt3,shunt2,shunt1}
+C {devices/lab_pin.sym} 1900 1130 0 1 {name=l140 lab=VSS}
 C {devices/capa.sym} 900 1100 0 0 {name=cs[16:0] value=2f m=1}
 C {devices/lab_pin.sym} 900 1070 0 1 {name=l118 lab=s[16:0]}
 C {devices/lab_pin.sym} 900 1130 0 1 {name=l119 lab=VSS}

@@ -20,11 +20,12 @@ C {devices/iopin.sym} -400 180 0 0 {name=p12 lab=VDD}
 C {devices/iopin.sym} -400 210 0 0 {name=p13 lab=VSS}
 
 T {UNIT STRING} 100 -160 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_generic_po.sym} 200 0 0 0 {name=r[15:0] W=3 L=1 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_po.sym} 200 0 0 0 {name=r[15:0] W=4.8 L=2.57 model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 -30 0 1 {name=l1 lab=TOP,t[15:1]}
 C {devices/lab_pin.sym} 200 30 0 1 {name=l2 lab=t[15:1],BOT}
-T {16.4 ohm unit, 255 units
-make 4.6% of the string} 100 80 0 0 0.25 0.25 {layer=8}
+T {26 ohm unit, 6.7 kohm in all
+beside the shunt, 12 um^2
+for 3.4% unit mismatch} 100 80 0 0 0.25 0.25 {layer=8}
 C {devices/capa.sym} 500 0 0 0 {name=ct[15:1] value=1f m=1}
 C {devices/lab_pin.sym} 500 -30 0 1 {name=l3 lab=t[15:1]}
 C {devices/lab_pin.sym} 500 30 0 1 {name=l4 lab=VSS}
