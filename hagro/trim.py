@@ -81,6 +81,16 @@ def confirm(runner, seed, halves, vref):
     return best, measured
 
 
+def range_figures(prefix, low, mid, high):
+    """Frequencies at fine codes 0, 128 and 255 in MHz, and the range on either side of the
+    mid code in percent of it."""
+    sim.figure(f"{prefix}_mid_mhz", mid / 1e6)
+    sim.figure(f"{prefix}_low_mhz", low / 1e6)
+    sim.figure(f"{prefix}_high_mhz", high / 1e6)
+    sim.figure(f"{prefix}_down_pct", (mid - low) / mid * 100)
+    sim.figure(f"{prefix}_up_pct", (high - mid) / mid * 100)
+
+
 def main():
     try:
         runner = sim.Runner()
@@ -126,19 +136,11 @@ def main():
         return 1
 
     sim.figure("coarse_code", coarse)
-    sim.figure("fine_mid_mhz", mid / 1e6)
-    sim.figure("fine_low_mhz", low / 1e6)
-    sim.figure("fine_high_mhz", high / 1e6)
-    sim.figure("fine_down_pct", (mid - low) / mid * 100)
-    sim.figure("fine_up_pct", (high - mid) / mid * 100)
+    range_figures("fine", low, mid, high)
     sim.figure("drift_pkpk_pct", drift)
     for point in GRID:
         sim.figure(grid_name(*point), grid[point] / 1e6)
-    sim.figure("hot_low_mhz", hot_low / 1e6)
-    sim.figure("hot_mid_mhz", hot_mid / 1e6)
-    sim.figure("hot_high_mhz", hot_high / 1e6)
-    sim.figure("hot_down_pct", (hot_mid - hot_low) / hot_mid * 100)
-    sim.figure("hot_up_pct", (hot_high - hot_mid) / hot_mid * 100)
+    range_figures("hot", hot_low, hot_mid, hot_high)
     sim.figure("hot_settle_ppm", hot_settle)
     return 0
 

@@ -229,3 +229,12 @@ def test_grid_names_carry_sign_and_supply():
     assert trim.grid_name(-40, 1.62) == "grid_m40c_1v62_mhz"
     assert trim.grid_name(125, 1.98) == "grid_125c_1v98_mhz"
     assert trim.grid_name(27, 1.8) == "grid_27c_1v80_mhz"
+
+
+def test_range_figures_take_each_side_from_the_mid_code(capsys):
+    trim.range_figures("hot", 95e6, 100e6, 106e6)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["hot_down_pct"]) == pytest.approx(5.0)
+    assert float(printed["hot_up_pct"]) == pytest.approx(6.0)
+    assert float(printed["hot_low_mhz"]) == pytest.approx(95.0)
+    assert float(printed["hot_high_mhz"]) == pytest.approx(106.0)
