@@ -8,7 +8,7 @@ R-2. The first cut was then read as netlists and waveforms and its benches rerun
 which gave R-3 to R-5, and a reading of the revised plan gave R-6 to R-9.
 
 Status is taken from the CI run named in the README's results (the ``.ci/run`` of commit
-e7f606b on a clean clone with two cores), where the comparator
+43d07a1 on a clean clone with eight logical cores), where the comparator
 and the half-cells are simulated from their extracted layouts (capacitance only) and the
 bias, the DAC and the trim bank from their schematics, unless a row names another run.
 
@@ -29,7 +29,7 @@ bias, the DAC and the trim bank from their schematics, unless a row names anothe
      - Active-high TRIPs set and reset a NOR latch built of two 3-input gates, PD on one and
        a grounded spare on the other. Power-down presets the latch for cell 1.
      - osc, wakeup
-     - met: CLK runs at every corner (osc 12.15 to 21.59 MHz), wakeup error at most 0.022%
+     - met: CLK runs at every corner (osc 12.14 to 21.60 MHz), wakeup error at most 0.032%
    * - DR-2
      - A frequency bench started from ``.op`` with PD released has no consistent operating
        point. Newton lands on a metastable latch and the measures run on a stalled start.
@@ -49,8 +49,8 @@ bias, the DAC and the trim bank from their schematics, unless a row names anothe
        same circuit at the same code.
      - osc with the modulator, model_agreement
      - met: CODE took 128 and 129 over the measured periods at every corner, and osc gave
-       16.003, 12.147 and 21.591 MHz at tt, slow_cold and fast_hot; the model agrees with the
-       whole circuit at fine code 128 within 0.040, 0.111 and 0.199%
+       16.008, 12.140 and 21.601 MHz at tt, slow_cold and fast_hot; the model agrees with the
+       whole circuit at fine code 128 within 0.041, 0.022 and 0.184%
    * - DR-4
      - The six-bit bank could not reach 16 MHz at the fast corner (16.3 to 16.9 MHz at code
        63), and its step at code 0, slow_cold, was 1.9 to 2.0%.
@@ -58,7 +58,7 @@ bias, the DAC and the trim bank from their schematics, unless a row names anothe
      - Seven bits, a unit near 1.2% of C0, and the timing resistor sized for the trim range
        (R-8).
      - trim (in_range_low, in_range_high), coarse (10 mismatch samples)
-     - met: fine code 0 at most 15.13 MHz and 255 at least 16.71 MHz after the trim at every corner; coarse step at most 0.90% over 10 samples at tt and 0.94% at the other corners (slots of 90 ns)
+     - met: fine code 0 at most 15.10 MHz and 255 at least 16.70 MHz after the trim at every corner; coarse step at most 0.90% over 10 samples at tt and 0.94% at the other corners (slots of 90 ns)
    * - DR-5
      - The temperature null needs 830 ppm/K between the string's legs. p+ diffusion reaches
        745 and leaves 83 ppm/K of slope.
@@ -66,7 +66,7 @@ bias, the DAC and the trim bank from their schematics, unless a row names anothe
      - The lower leg is n+ diffusion with a short high_po trim segment, sized for the
        smallest peak to peak over -40 to 125 C. The bow is budgeted at 1.4%.
      - trim (drift at all three corners)
-     - met: drift 1.70, 2.45 and 1.17% at tt, slow_cold and fast_hot
+     - met: drift 1.70, 2.43 and 1.19% at tt, slow_cold and fast_hot
    * - DR-6
      - Gate delay at ss, -40 C, 1.6 V is 1.66 to 1.85 times typical, so a 2 to 3 ns loop
        swings 0.6 to 1.0 ns and the drift total reaches 3.6 to 5.2%.
@@ -143,7 +143,7 @@ bias, the DAC and the trim bank from their schematics, unless a row names anothe
        input and integrates each stage's share to its own bandwidth times a factor from a
        seeded transient-noise calibration (below).
      - jitter at -40, 27 and 125 C at every corner, ``make jitter-transient``
-     - met: at most 6.57, 7.26 and 6.18 ps at tt, slow_cold and fast_hot, each at 125 C, with the factor of 1.49. The first stage's share is at most 90.4 uV rms, at
+     - met: at most 6.57, 7.26 and 6.17 ps at tt, slow_cold and fast_hot, each at 125 C, with the factor of 1.49. The first stage's share is at most 90.4 uV rms, at
        fast_hot and 125 C: 8.2e-9 V^2, 2% above the budget of about 8e-9 V^2 (87.6 uV at the
        earlier factor of 1.40), listed in ``signoff/pending`` (first_stage_noise)
    * - R-4
@@ -163,11 +163,12 @@ bias, the DAC and the trim bank from their schematics, unless a row names anothe
        the trim's grid and fine runs in one ngspice session per supply, and coarse slots of
        90 ns.
      - README, CPU time, and CI's wall time
-     - missed by 2 s: the CI run of commit e7f606b, with the model, the logic and the drawn
-       blocks, took 10,002 CPU seconds against 10,000 and 5,177 s on two cores, so it lands
-       within 120 minutes; the longest run is trim at slow_cold, 1,027 s. The DAC's
-       transmission-gate tree carries most of each whole-circuit step (README, CPU time).
-       Listed in ``signoff/pending`` (cpu_budget)
+     - missed: the CI run of commit 43d07a1 took 13,450 CPU seconds on eight logical cores
+       against 10,000. The trim bench's settled records at 1.62 V and 125 C added 2,324 s, so
+       on two cores it would take about 106 minutes (an estimate, not run), within 120; the
+       longest run is trim at slow_cold, 1,767 s. The DAC's transmission-gate tree carries
+       most of each whole-circuit step (README, CPU time). Listed in ``signoff/pending``
+       (cpu_budget)
    * - R-6
      - A loop of 4.5 ns at slow_cold with 1.6 ns in the pole leaves a gate path that swings
        like gates, 0.68 to 0.99 ns, and the drift reaches 4.1 to 5.1%.
@@ -192,7 +193,7 @@ bias, the DAC and the trim bank from their schematics, unless a row names anothe
      - The timing resistor went from 22.0 to 17.5 kohm with the rework and to 15.9 kohm
        after extraction, and the pole capacitors are sized for noise, not for delay.
      - in_range_low and in_range_high at slow_cold, the trim code printed by trim
-     - met: the trim lands at codes 44, 8 and 111 at tt, slow_cold and fast_hot
+     - met: the trim lands at codes 44, 8 and 112 at tt, slow_cold and fast_hot
    * - R-9
      - A second-order modulator's output runs from the word's integer part to two above it,
        so fine words 1021 to 1023 all give 255, up to 340 ppm of error, and an error-feedback
@@ -213,7 +214,7 @@ bias, the DAC and the trim bank from their schematics, unless a row names anothe
      - major
      - An n+ shunt across the tap segment raises the span's TC.
      - trim (fine_range_down_hot, fine_range_up_hot)
-     - met: at least 5.10% below and 5.33% above
+     - met: at least 5.09% below and 5.33% above
 
 Jitter calibration
 ------------------

@@ -13,6 +13,8 @@ the same supply, so the half period
 
 depends on the string's ratio alpha and not on VDD. The string's lower leg is n+ diffusion,
 whose larger temperature coefficient raises alpha with temperature and cancels the rise of R.
+An n+ shunt across the string's tap segment widens the span between codes as it warms, where
+the comparator's delay takes more of the fine range.
 A seven-bit MIM bank trims the frequency once per part, and CODE[7:0] tunes it by about +-6%.
 
 ## Block diagram
@@ -42,12 +44,12 @@ A seven-bit MIM bank trims the frequency once per part, and CODE[7:0] tunes it b
 
 ## Results
 
-Every figure below is from the `.ci/run` of commit e7f606b on a clean clone, with an empty
-HOME and two cores (taskset), on 2026-12-20 (`build/signoff/NAME/spec/values.csv` of each
+Every figure below is from the `.ci/run` of commit 43d07a1 on a clean clone, with an empty
+HOME and eight logical cores, on 2026-12-21 (`build/signoff/NAME/spec/values.csv` of each
 configuration, and the benches' own logs for the figures that no row judges). The datasheet
 (`doc/datasheet.md`) holds the same run's table of every row at every corner, and its curves.
 
-In that run `signoff run` ended SIGNOFF PASS for `hagro` (25 of 25 rows met, 3 of 3 planted
+In that run `signoff run` ended SIGNOFF PASS for `hagro` (27 of 27 rows met, 3 of 3 planted
 faults caught) and for `hagro_halfcells`, and SIGNOFF OPEN for `hagro_comparator`, whose delay
 row is missed (below).
 
@@ -61,38 +63,45 @@ tt, 1.8 V, 27 C; slow_cold is ss, 1.62 V, -40 C, R and C high; fast_hot is ff, 1
 and C low. The specification runs coarse_step, vc_monotonic and model_code_step over mismatch
 samples at tt, and the figure there is the worst sample; the project's rows coarse_step_corners
 and vc_monotonic_corners hold the same benches to the same limits at the nominal process of the
-other two corners.
+other two corners. The project's rows fine_range_down_hot and fine_range_up_hot take the fine
+range at 1.62 V and 125 C, where it is narrowest, at each corner's process and trimmed coarse
+code, on records that run 1 us before they are measured.
 
 | row | limit | tt | slow_cold | fast_hot | view |
 |---|---|---|---|---|---|
-| frequency_typical | 15.2 to 16.8 MHz, tt only | 16.003 | | | circuit, with the modulator |
-| frequency_every_corner | 10 to 24 MHz | 16.003 | 12.147 | 21.591 | circuit, with the modulator |
-| in_range_low | at most 16 MHz | 15.126 | 14.902 | 15.064 | circuit |
-| in_range_high | at least 16 MHz | 16.900 | 16.716 | 16.706 | circuit |
+| frequency_typical | 15.2 to 16.8 MHz, tt only | 16.008 | | | circuit, with the modulator |
+| frequency_every_corner | 10 to 24 MHz | 16.008 | 12.140 | 21.601 | circuit, with the modulator |
+| in_range_low | at most 16 MHz | 15.097 | 14.903 | 14.928 | circuit |
+| in_range_high | at least 16 MHz | 16.942 | 16.696 | 16.704 | circuit |
 | coarse_step (tt), coarse_step_corners | at most 2%; 10 samples at tt | 0.901 | 0.935 | 0.865 | circuit |
-| fine_range_down | at least 5% | 5.437 | 5.654 | 5.054 | circuit |
-| fine_range_up | at least 5% | 5.652 | 5.828 | 5.300 | circuit |
+| fine_range_down | at least 5% | 5.647 | 5.592 | 5.474 | circuit |
+| fine_range_up | at least 5% | 5.881 | 5.763 | 5.769 | circuit |
+| fine_range_down_hot, at 1.62 V and 125 C | at least 5% | 5.146 | 5.095 | 5.291 | circuit |
+| fine_range_up_hot, at 1.62 V and 125 C | at least 5% | 5.381 | 5.332 | 5.584 | circuit |
 | vc_monotonic (tt), vc_monotonic_corners | 0 steps; 5 samples at tt | 0 | 0 | 0 | circuit |
-| drift | at most 4% peak to peak | 1.701 | 2.445 | 1.169 | circuit |
-| jitter, -40 / 27 / 125 C | at most 10 ps rms, an estimate | 4.57 / 5.43 / 6.57 | 5.02 / 5.94 / 7.26 | 4.22 / 5.02 / 6.18 | circuit, .noise |
-| wakeup | at most 0.5% | 0.012 | 0.022 | 0.018 | circuit |
+| drift | at most 4% peak to peak | 1.703 | 2.433 | 1.186 | circuit |
+| jitter, -40 / 27 / 125 C | at most 10 ps rms, an estimate | 4.57 / 5.43 / 6.57 | 5.02 / 5.95 / 7.26 | 4.22 / 5.02 / 6.17 | circuit, .noise |
+| wakeup | at most 0.5% | 0.012 | 0.029 | 0.032 | circuit |
 | bias_startup | at most 1000 ns | 461.6 | 567.2 | 308.3 | circuit |
-| running_current | at most 500 uA, tt only | 470.6 | | | circuit, with the modulator |
+| running_current | at most 500 uA, tt only | 470.7 | | | circuit, with the modulator |
 | power_down_current | at most 5 uA | 0.0039 | 0.0022 | 1.006 | circuit |
-| model_agreement | at most 1% | 0.040 | 0.111 | 0.199 | model against the circuit |
-| model_code_step | at most 600 ppm; 5 samples at tt | 543.3 | | | model |
-| dithered_resolution (stretch) | at most 120 ppm | 114.2 | 119.7 | 107.0 | model |
+| model_agreement | at most 1% | 0.041 | 0.022 | 0.184 | model against the circuit |
+| model_code_step | at most 600 ppm; 5 samples at tt | 508.2 | | | model |
+| dithered_resolution (stretch) | at most 120 ppm | 118.9 | 118.5 | 116.3 | model |
 | modulator_bench, modulator_reset | 0 failures, 0 unknown bits | 0, 0 | | | RTL in Icarus |
 | flow_violations | 0 | 0 | | | stock flow |
 | setup / hold slack, slow corner | at least 0 ns | 22.654 / 0.416 | | | stock flow, OpenSTA |
 | setup / hold slack, fast corner | at least 0 ns | 29.037 / 0.194 | | | stock flow, OpenSTA |
 
 The jitter stretch row (5 ps) is missed wherever jitter exceeds 5 ps; it gates nothing. The
-trim bench's coarse codes are 44 at tt, 8 at slow_cold and 111 at fast_hot, where fine code 128
-gives 15.996, 15.795 and 15.866 MHz at each corner's own supply and temperature. The osc,
+trim bench's coarse codes are 44 at tt, 8 at slow_cold and 112 at fast_hot, where fine code 128
+gives 16.001, 15.786 and 15.793 MHz at each corner's own supply and temperature. At 1.62 V and
+125 C the settled records at fine codes 0, 128 and 255 give 15.015, 15.830 and 16.682 MHz at
+tt, and their mean period moved by at most 182 ppm between the first and second half of the
+measured periods at any corner (hot_settle_ppm). The osc,
 wakeup, pd and startup benches run at coarse code 44, the trim at tt. In the osc bench the
 modulator at fine word 514 gave CODE 128 and 129 (mean 128.43 over the measured periods at tt);
-its running current of 470.6 uA holds the DAC's select lines switching with CODE, 4.5 uA more
+its running current of 470.7 uA holds the DAC's select lines switching with CODE, 4.6 uA more
 than the 466.1 uA with CODE held at 128 in the CI run of commit 7aeaddb. The planted faults
 caught: the DAC's swapped select levels (vc_monotonic), the modulator's dropped second feedback
 term (modulator_bench) and the tap string's units drawn twice as long (model_code_step).
@@ -102,7 +111,7 @@ The jitter estimate's shares at the worst point of each corner (125 C), from the
 | corner, 125 C | first stage, uV rms | second stage, uV rms | first pole, MHz | second pole, MHz | slope, mV/ns |
 |---|---|---|---|---|---|
 | tt | 88.1 | 40.9 | 67.8 | 244.8 | 25.18 |
-| slow_cold | 87.5 | 42.3 | 56.4 | 211.0 | 23.48 |
+| slow_cold | 87.5 | 42.1 | 56.4 | 211.0 | 23.47 |
 | fast_hot | 90.4 | 44.7 | 82.9 | 301.5 | 26.84 |
 
 The first stage's budget is about 8e-9 V^2 (89.4 uV) and the second stage's 45 uV. At
@@ -169,8 +178,9 @@ comparator and half-cells at each corner's trimmed coarse code and mid fine code
 trim bench's supply and temperature grid, and splits one trip of cell 1 into the pole (X1
 crossing V_C to the first stage's outputs crossing), the comparator after the pole (to TRIP1
 at mid-supply) and the gates (to cell 2's enable phase at mid-supply). The loop outside the
-pole is the sum of the last two. Figures in ns, from that run on the circuits of commit fd3776c, which are those of the
-results above:
+pole is the sum of the last two. Figures in ns, from that run on the circuits of commit fd3776c,
+whose comparator and half-cells are those of the results above. The DAC has since gained its
+segment shunt, which moves V_C at code 128 by 0.05% at tt:
 
 | corner | C | V | pole | comparator after the pole | gates | outside the pole |
 |---|---|---|---|---|---|---|
@@ -249,9 +259,9 @@ and the whole-circuit run is at fine code 128 at the corner's own supply and tem
 
 | corner | coarse code | R C, ns | t_loop, ns | V_C pole, ns | alpha at 0 / 128 / 255 | model, MHz | circuit, MHz | mid_error_pct | max_step_ppm | dithered_ppm |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 44 | 26.28 | 3.67 | 231 | 0.3270 / 0.3502 / 0.3732 | 16.002 | 15.996 | 0.040 | 440 (513 to 543 over 5 samples) | 114.2 |
-| slow_cold | 8 | 24.32 | 4.07 | 262 | 0.2979 / 0.3221 / 0.3461 | 15.813 | 15.795 | 0.111 | 459 | 119.7 |
-| fast_hot | 112 | 28.37 | 4.77 | 211 | 0.3637 / 0.3864 / 0.4090 | 15.753 | 15.785 | 0.199 | 414 | 107.0 |
+| tt | 44 | 26.28 | 3.67 | 237 | 0.3263 / 0.3504 / 0.3742 | 16.007 | 16.001 | 0.041 | 458 (492 to 508 over 5 samples) | 118.9 |
+| slow_cold | 7 | 24.08 | 4.07 | 269 | 0.2980 / 0.3219 / 0.3456 | 15.937 | 15.933 | 0.022 | 454 | 118.5 |
+| fast_hot | 112 | 28.37 | 4.76 | 215 | 0.3620 / 0.3867 / 0.4112 | 15.763 | 15.793 | 0.184 | 450 | 116.3 |
 
 R C and t_loop are the values at the coarse code in the table. At fast_hot they are effective
 values: there the fit gives a shorter R C and a longer t_loop at code 0 than at 27 C, because a
@@ -411,7 +421,7 @@ benches run once, at no corner (Logic).
 | pd | whole circuit with PD high, 300 ns transient, average over the last 200 ns | current_ua |
 | wakeup | whole circuit at the codes of osc, PD released at 100 ns, record to 3 us, at least eight periods after the first 2 us down to 10 MHz; worst period from 2 us on against the mean of the last four | period_error_pct |
 | startup | bias with both comparators after PD release, and through a 10 ms supply ramp with PD low, 1% settling; whole circuit through a 1 us ramp with PD low, failing unless CLK runs | bias_ns |
-| trim | command: coarse code from a core-only ramp search at 1.8 V and 27 C, confirmed on the whole circuit, where a neighbouring code is run too unless the core predicts it at least 0.15% farther from 16 MHz than the best code measured; fine codes 0, 128 and 255 at the corner; 7-point supply and temperature grid at the trimmed codes, the grid and fine runs in one ngspice session for each supply; each whole-circuit record holds six periods of the expected frequency and 4% more | fine_low_mhz, fine_high_mhz, fine_down_pct, fine_up_pct, drift_pkpk_pct |
+| trim | command: coarse code from a core-only ramp search at 1.8 V and 27 C, confirmed on the whole circuit, where a neighbouring code is run too unless the core predicts it at least 0.15% farther from 16 MHz than the best code measured; fine codes 0, 128 and 255 at the corner; 7-point supply and temperature grid at the trimmed codes, the grid and fine runs in one ngspice session for each supply; each whole-circuit record holds six periods of the expected frequency and 4% more; fine codes 0, 128 and 255 again at 1.62 V and 125 C, each record running 1 us before those six periods, with the change of the mean period from the first half of the measured periods to the second | fine_low_mhz, fine_high_mhz, fine_down_pct, fine_up_pct, drift_pkpk_pct, hot_down_pct, hot_up_pct, hot_settle_ppm |
 | coarse | bias, one comparator, the half-cells and one trim bank; one discharge of cell 1 per coarse code in slots of 90 ns, V_C from a kit divider; 10 mismatch samples at tt, the nominal process at the other corners | step_max_pct |
 | dac | DAC alone, DC sweep of all 256 codes; 5 mismatch samples at tt, the nominal process at the other corners | nonmonotonic_steps |
 | jitter | command: coarse trim as in trim, then the calibrated estimate (Jitter estimate and its calibration) at -40, 27 and 125 C | period_estimate_ps, with each stage's share |
@@ -432,22 +442,29 @@ cell from its phase edge to a fixed 0.35 VDD.
 
 ## CPU time
 
-The `.ci/run` that made the results took 10,002 CPU seconds (9,887 user and 115 system, from
-`/usr/bin/time` around it, every child process included, the set-up steps too) and 5,177 s of
-wall time on two cores, with nothing else running on the machine, against the architecture's
-10,000 CPU seconds for the whole sign-off. The budget is missed by 2 s, and stands in
-`signoff/pending` (cpu_budget). The `signoff run` of `signoff/hagro.toml` took 4,799 s of wall
-time for its benches and 296 s for its three planted faults, and each drawn block's
-configuration under a minute. The CI run of commit 3292196, with coarse slots of 100 ns and
-other simulations sharing the machine for about 40 minutes, took 10,070 CPU seconds.
+The `.ci/run` that made the results took 13,450 CPU seconds (13,279 user and 170 system, from
+`/usr/bin/time` around it, every child process included, the set-up steps too) and 34 min of
+wall time on eight logical cores, with three trim runs of the same circuits beside it for its
+last ten minutes. The architecture allows 10,000 CPU seconds for the whole sign-off. The CI run
+of commit e7f606b, before the trim bench's settled records at 1.62 V and 125 C, took 10,002
+CPU seconds and 5,177 s of wall time on two cores with nothing else running. Those records add
+2,324 CPU seconds to the trim bench over the three corners (table below), so on two cores the
+sign-off would take about 12,300 CPU seconds and 106 minutes, within CI's 120, an estimate from
+these figures that was not run. The budget is missed and stands in `signoff/pending`
+(cpu_budget). The `signoff run` of `signoff/hagro.toml` took 1,734 s of wall time for its
+benches and 241 s for its three planted faults on eight cores, and each drawn block's
+configuration under a minute.
 
 CPU seconds (user and system) of each bench at each corner, from `/usr/bin/time` around
 `signoff sim signoff/hagro.toml BENCH --corner CORNER -j 1`, up to four such runs at a time on
-the 8-core machine. The benches that changed in this version (osc, trim, coarse, model, codes,
-dsm, flow) were run on commit 3292196, whose benches differ from those of e7f606b only in the
-coarse bench's slots (100 ns there, 90 ns here), except osc at tt and trim at slow_cold, which
-were run earlier on the same benches, before the model was merged; the others are the figures of the same benches on commit
-7aeaddb, whose circuits and decks they share. At tt the coarse, dac and codes figures hold their
+the 8-core machine. The trim bench, which gained its settled records at 1.62 V and 125 C in this
+version, was run on the circuits of commit 43d07a1, three corners at a time, the last ten
+minutes beside the CI run. The other figures are older runs of benches that this version
+keeps: osc, coarse, model, codes, dsm and flow on commit 3292196, whose benches differ from
+those of e7f606b only in the coarse bench's slots (100 ns there, 90 ns here), except osc at tt,
+which was run earlier on the same bench, before the model was merged; the others on commit
+7aeaddb. Those runs predate the DAC's segment shunt, four resistors and three wire loads beside
+the tree's 1,020 transistors. At tt the coarse, dac and codes figures hold their
 mismatch samples and one nominal run, and at the other corners the nominal run alone. Every
 ngspice run is single-threaded.
 
@@ -457,7 +474,7 @@ ngspice run is single-threaded.
 | pd | 20 | 19 | 18 | 57 | 7aeaddb |
 | wakeup | 669 | 566 | 780 | 2,015 | 7aeaddb |
 | startup | 431 | 381 | 466 | 1,278 | 7aeaddb |
-| trim | 801 | 1,027 | 956 | 2,784 | 3292196 |
+| trim | 1,662 | 1,767 | 1,679 | 5,108 | 43d07a1 |
 | coarse (10 samples at tt) | 1,424 | 190 | 201 | 1,815 | tt on 3292196 with 100 ns slots, the others on 7aeaddb with 120 ns slots |
 | dac (5 samples at tt) | 389 | 73 | 72 | 534 | 7aeaddb |
 | jitter (three temperatures) | 324 | 253 | 276 | 853 | 7aeaddb |
@@ -465,11 +482,12 @@ ngspice run is single-threaded.
 | codes (5 samples at tt) | 138 | 43 | 42 | 223 | 3292196; at slow_cold and fast_hot a sixth of a run that held five samples too |
 | dsm, once | 2 | | | 2 | 3292196 |
 | flow, once | 214 | | | 214 | 3292196 |
-| sum | | | | 10,987 | |
+| sum | | | | 13,311 | |
 
 These separate runs add up to more than the CI run took in all, so they read high, most likely
-from the load of the runs beside them. The longest single run is trim at slow_cold, 1,027 CPU
-seconds (17 minutes). The whole-circuit runs carry most of the time, and in them the DAC's
+from the load of the runs beside them. The longest single run is trim at slow_cold, 1,767 CPU
+seconds (29 minutes), above the architecture's 20 minutes for one run: its three settled
+records at 1.62 V and 125 C, 1.4 us each, took it from 1,027 s. The whole-circuit runs carry most of the time, and in them the DAC's
 transmission-gate tree (1,020 devices) carries most of each step: a copy of the osc deck at tt,
 run once outside the project with the DAC replaced by a resistive divider, took 33 CPU seconds
 against 157 s. The specification names the transmission-gate tree, so the tree stays. The
@@ -548,6 +566,6 @@ The comparator and the half-cells are drawn and extracted, and every row of
 the model's agreement and code step, and the modulator's bench, reset test and flow. Jitter is
 met on the calibrated estimate. `signoff run` ends SIGNOFF PASS for `hagro` and
 `hagro_halfcells`, and SIGNOFF OPEN for `hagro_comparator`, whose delay row is missed after two
-attempts. Also open, in `signoff/pending`: the sign-off's CPU time, 2 s above its budget; the
-loop-delay budget (Loop delay); and the first stage's noise share at fast_hot and 125 C, 2%
-above its budget.
+attempts. Also open, in `signoff/pending`: the sign-off's CPU time, 13,450 CPU seconds against
+its budget of 10,000 (CPU time); the loop-delay budget (Loop delay); and the first stage's
+noise share at fast_hot and 125 C, 2% above its budget.

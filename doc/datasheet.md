@@ -42,10 +42,12 @@ and C high) and fast_hot (ff, 1.98 V, 125 C, R and C low).
 ## Results
 
 The table is written by `hagro/datasheet.py` (`make datasheet`) from the `.ci/run` of commit
-e7f606b on a clean clone, with two cores, on 2026-12-20 (`build/signoff/hagro/spec/values.csv`).
+43d07a1 on a clean clone, with eight logical cores, on 2026-12-21
+(`build/signoff/hagro/spec/values.csv`).
 Each cell is the worst value at that corner, over the temperatures of the jitter row and over
-the mismatch samples where a row has them; rows with samples run them at tt alone. The view
-column says what the figure comes from:
+the mismatch samples where a row has them; rows with samples run them at tt alone. The rows
+fine_range_down_hot and fine_range_up_hot take the fine range at 1.62 V and 125 C, where it is
+narrowest, at each corner's process. The view column says what the figure comes from:
 
 | view | meaning |
 |---|---|
@@ -63,24 +65,24 @@ extracted layout, and is not met.
 <!-- results table, written by hagro/datasheet.py -->
 | row | limit | unit | tt | slow_cold | fast_hot | view |
 |---|---|---|---|---|---|---|
-| frequency_typical | min 15.2, max 16.8 | MHz | 16 |  |  | circuit |
-| frequency_every_corner | min 10, max 24 | MHz | 16 | 12.15 | 21.59 | circuit |
-| in_range_low | max 16 | MHz | 15.13 | 14.9 | 15.06 | circuit |
-| in_range_high | min 16 | MHz | 16.9 | 16.72 | 16.71 | circuit |
+| frequency_typical | min 15.2, max 16.8 | MHz | 16.01 |  |  | circuit |
+| frequency_every_corner | min 10, max 24 | MHz | 16.01 | 12.14 | 21.6 | circuit |
+| in_range_low | max 16 | MHz | 15.1 | 14.9 | 14.93 | circuit |
+| in_range_high | min 16 | MHz | 16.94 | 16.7 | 16.7 | circuit |
 | coarse_step, worst of 10 samples | max 2 | % | 0.9008 |  |  | circuit |
-| fine_range_down | min 5 | % | 5.437 | 5.654 | 5.054 | circuit |
-| fine_range_up | min 5 | % | 5.652 | 5.828 | 5.3 | circuit |
+| fine_range_down | min 5 | % | 5.647 | 5.592 | 5.474 | circuit |
+| fine_range_up | min 5 | % | 5.881 | 5.763 | 5.769 | circuit |
 | vc_monotonic, worst of 5 samples | max 0 | steps | 0 |  |  | circuit |
-| drift | max 4 | % | 1.701 | 2.445 | 1.169 | circuit |
-| jitter | max 10 | ps rms | 6.571 | 7.264 | 6.177 | circuit |
-| jitter_stretch (stretch) | max 5 | ps rms | 6.571 | 7.264 | 6.177 | circuit |
-| wakeup | max 0.5 | % | 0.01235 | 0.02211 | 0.01786 | circuit |
+| drift | max 4 | % | 1.703 | 2.433 | 1.186 | circuit |
+| jitter | max 10 | ps rms | 6.568 | 7.26 | 6.173 | circuit |
+| jitter_stretch (stretch) | max 5 | ps rms | 6.568 | 7.26 | 6.173 | circuit |
+| wakeup | max 0.5 | % | 0.01169 | 0.02878 | 0.03162 | circuit |
 | bias_startup | max 1000 | ns | 461.6 | 567.2 | 308.3 | circuit |
-| running_current | max 500 | uA | 470.6 |  |  | circuit |
-| power_down_current | max 5 | uA | 0.003933 | 0.002208 | 1.006 | circuit |
-| model_agreement | max 1 | % | 0.04019 | 0.1109 | 0.1992 | model against the whole circuit |
-| model_code_step, worst of 5 samples | max 600 | ppm | 543.3 |  |  | model |
-| dithered_resolution (stretch) | max 120 | ppm | 114.2 | 119.7 | 107 | model |
+| running_current | max 500 | uA | 470.7 |  |  | circuit |
+| power_down_current | max 5 | uA | 0.003934 | 0.002208 | 1.006 | circuit |
+| model_agreement | max 1 | % | 0.04083 | 0.02199 | 0.1841 | model against the whole circuit |
+| model_code_step, worst of 5 samples | max 600 | ppm | 508.2 |  |  | model |
+| dithered_resolution (stretch) | max 120 | ppm | 118.9 | 118.5 | 116.3 | model |
 | modulator_bench | max 0 | mismatches | 0 |  |  | RTL in Icarus |
 | modulator_reset | max 0 | bits | 0 |  |  | RTL in Icarus |
 | flow_violations | max 0 | violations | 0 |  |  | stock flow, OpenSTA |
@@ -90,6 +92,8 @@ extracted layout, and is not met.
 | hold_slack_fast | min 0 | ns | 0.1935 |  |  | stock flow, OpenSTA |
 | coarse_step_corners | max 2 | % |  | 0.9355 | 0.8649 | circuit |
 | vc_monotonic_corners | max 0 | steps |  | 0 | 0 | circuit |
+| fine_range_down_hot | min 5 | % | 5.146 | 5.095 | 5.291 | circuit |
+| fine_range_up_hot | min 5 | % | 5.381 | 5.332 | 5.584 | circuit |
 <!-- end of results table -->
 
 ## Curves
@@ -110,7 +114,7 @@ Frequency over the drift grid at fine code 128 and the trimmed coarse code, whol
 Spectrum of the period-by-period fractional frequency at fine word 514 (code 128.5), on the
 model at tt, after V_C has settled from reset. For a constant word the modulator repeats a
 pattern of four codes (128, 129, 129, 128), so all of its power lies at a quarter and half of
-the clock rate and none falls below them; V_C's pole (231 ns at tt) sets the size of the line.
+the clock rate and none falls below them; V_C's pole (237 ns at tt) sets the size of the line.
 The curves come from the model's parameters that the model bench wrote at each corner in the
 same CI run (`model_corner.json`), and from the trim bench's printed figures.
 
