@@ -15,7 +15,9 @@ depends on the string's ratio alpha and not on VDD. The string's lower leg is n+
 whose larger temperature coefficient raises alpha with temperature and cancels the rise of R.
 An n+ shunt across the string's tap segment widens the span between codes as it warms, where
 the comparator's delay takes more of the fine range.
-A seven-bit MIM bank trims the frequency once per part, and CODE[7:0] tunes it by about +-6%.
+A seven-bit MIM bank trims the frequency once per part, and CODE[7:0] tunes it by about +-5%
+(fine_range_down and fine_range_up, Results: at least 5.47% either way at each corner's own
+supply and temperature, and 5.09% at 1.62 V and 125 C).
 
 ## Block diagram
 

@@ -5,7 +5,8 @@ process (sky130A, 1.8 V devices). It clocks a frequency-locked loop and is deliv
 hard macro with a power-down pin. Each half period is the discharge of a MIM capacitor from
 VDD through a poly resistor down to V_C, a tap of a resistor string on the same supply, so
 the period depends on the string's ratio and not on VDD. A seven-bit MIM bank trims the
-frequency once per part, an eight-bit string DAC tunes it by about +-5.5%, and a
+frequency once per part, an eight-bit string DAC tunes it by about +-5% (at least 5.47%
+either way at each corner's own supply and temperature, and 5.09% at 1.62 V and 125 C), and a
 second-order delta-sigma modulator dithers the DAC code for two more bits.
 
 ## Pins
