@@ -486,8 +486,9 @@ ngspice run is single-threaded.
 | flow, once | 214 | | | 214 | 3292196 |
 | sum | | | | 13,311 | |
 
-These separate runs add up to more than the CI run took in all, so they read high, most likely
-from the load of the runs beside them. The longest single run is trim at slow_cold, 1,767 CPU
+These separate runs add up to 13,311 CPU seconds, close to the CI run's 13,450 with its set-up
+steps, while the earlier runs alone added up to more than the two-core CI run of e7f606b took,
+most likely from the load of the runs beside them. The longest single run is trim at slow_cold, 1,767 CPU
 seconds (29 minutes), above the architecture's 20 minutes for one run: its three settled
 records at 1.62 V and 125 C, 1.4 us each, took it from 1,027 s. The whole-circuit runs carry most of the time, and in them the DAC's
 transmission-gate tree (1,020 devices) carries most of each step: a copy of the osc deck at tt,
